@@ -1,0 +1,58 @@
+.param ip=40.715u fh=225
+
+* harvester: current zero at t0, INP high before it for polarity 1, INN high for -1
+Ih inn inp dc 0 sin(0 {ip*polarity} {fh} 0 0 {180 - 360*fh*t0})
+Cp inp inn 12n
+Rp inp inn 600k
+.nodeset v(inp)={polarity > 0 ? vstore + 0.05 : -0.02} v(inn)={polarity > 0 ? -0.02 : vstore + 0.05}
+
+* external inductor, Q of 10 at 310 kHz
+Lx inp lxm 22u
+Rlx lxm lx 4.29
+
+* storage held by the bench sink
+Vist vstore_pin vstore 0
+Cst vstore 0 10u
+Rst vstore vstore_src 0.5
+Vst vstore_src 0 {vstore}
+
+* controller supply with its decoupling
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 10
+Cdd vdd 0 1n
+Vidd vdd vdd_pin 0
+
+* chip oscillator, running while enabled from CLK_REQ, phase counted from its enable
+Bph 0 phase i = v(clk_req) > {vdd/2} ? 1e-6 : -v(phase)*1e-3
+Cph phase 0 1p
+Bosc osc 0 v = v(clk_req) > {vdd/2} ? {vdd}*0.5*(1 - tanh(20*sin(6.283185e7*v(phase)*1e-6))) : 0
+Rosc osc osc_in 1k
+xgate osc_in clk_req 0 0 vdd vdd clk sky130_fd_sc_hd__dlclkp_1
+
+* control pins, CODE 8
+Vcode3 code3_src 0 {vdd}
+Rcode3 code3_src code3 1k
+Rcode2 code2 0 1k
+Rcode1 code1 0 1k
+Rcode0 code0 0 1k
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vrst rst_src 0 pwl(0 0 20u 0 20.005u {vdd})
+Rrst rst_src rst_n 1k
+
+* pads and wires
+Cpad1 inp 0 2p
+Cpad2 inn 0 2p
+Cpad3 lx 0 2p
+Cpad4 vstore_pin 0 2p
+Cpad5 vdd_pin 0 2p
+Cpad6 clk 0 2p
+Cpad7 clk_req 0 2p
+Cpad8 code3 0 2p
+Cpad9 code2 0 2p
+Cpad10 code1 0 2p
+Cpad11 code0 0 2p
+Cpad12 en 0 2p
+Cpad13 rst_n 0 2p
+
+xdut inp inn lx vstore_pin vdd_pin 0 clk clk_req code3 code2 code1 code0 en rst_n biasflip_rectifier
