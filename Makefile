@@ -1,11 +1,12 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BLOCKS := bridge flip_switch comparator reference biasflip_rectifier
-NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists sequencer test clean
 
-all: netlists
+all: netlists sequencer
 
 netlists: $(NETLISTS)
 
@@ -15,6 +16,20 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o ../build/xschem -N $*.spice $*.sch
 	@test -s $@
+
+sequencer: build/rtl/flip_sequencer.spice
+
+build/rtl/flip_sequencer.v: rtl/flip_sequencer.sv scripts/synth_sequencer.tcl
+	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl > build/synth_sequencer.log 2>&1 || \
+	  { tail -n 30 build/synth_sequencer.log; exit 1; }
+
+build/rtl/flip_sequencer.spice: build/rtl/flip_sequencer.v scripts/write_sequencer_spice.tcl
+	openroad -no_init -exit scripts/write_sequencer_spice.tcl > build/write_sequencer_spice.log 2>&1 || \
+	  { tail -n 30 build/write_sequencer_spice.log; exit 1; }
+	@test -s $@
+
+test:
+	python3 -m pytest -q tests
 
 clean:
 	rm -rf build
