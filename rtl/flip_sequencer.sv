@@ -1,36 +1,44 @@
 module flip_sequencer (
     input  logic       DET_P,
     input  logic       DET_N,
+    input  logic       HOLD,
     input  logic       CLK,
     input  logic [3:0] CODE,
     input  logic       EN,
     input  logic       RST_N,
-    output logic       SW_ON,
+    output logic       ON_LX,
+    output logic       ON_INN,
+    output logic       HOLD_CLR,
     output logic       CLK_REQ
 );
 
-    // the counter starts at 15 - CODE, so both ends are constant compares
-    localparam logic [4:0] SWITCH_LAST = 5'd22;
-    localparam logic [4:0] TAIL_LAST = 5'd30;
+    // the counter starts at 15 - CODE, so the end of the width is a constant compare
+    localparam logic [4:0] WIDTH_LAST = 5'd22;
 
+    logic       stop;
     logic       busy;
     logic [4:0] count;
     logic       arm_p, arm_n;
     logic       req_p, req_n;
     logic       clear;
     logic       set_p, set_n;
+    logic       from_n;
+    logic       early, late;
+    logic       release_late;
 
+    assign stop = ~EN | ~RST_N;
     assign CLK_REQ = req_p | req_n | busy;
-
-    assign clear = busy | ~EN | ~RST_N;
-    assign set_p = ~DET_P & ~CLK_REQ & EN & RST_N;
-    assign set_n = ~DET_N & ~CLK_REQ & EN & RST_N;
+    assign HOLD_CLR = CLK_REQ | stop;
 
     // arming latches
     // Yosys turns an inferred reset latch into a plain latch with logic on D, which can
     // drop an arm as DET rises. The kit reset latch is placed instead, with D tied high,
-    // so an arm holds through its own DET edge. Set needs CLK_REQ low and clear needs busy,
-    // EN low or RST_N low, so the two are never active together.
+    // so an arm holds through its own DET edge. Set needs CLK_REQ low and clear needs busy
+    // or stop, so the two are never active together.
+    assign clear = busy | stop;
+    assign set_p = ~DET_P & ~CLK_REQ & ~HOLD & ~stop;
+    assign set_n = ~DET_N & ~CLK_REQ & ~HOLD & ~stop;
+
     sky130_fd_sc_hd__dlrtp_1 arm_p_latch (
         .D(1'b1),
         .GATE(set_p),
@@ -61,23 +69,46 @@ module flip_sequencer (
             req_n <= arm_n;
     end
 
-    // flip timing
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    // flip width
+    always_ff @(posedge CLK or posedge stop) begin
+        if (stop) begin
             busy  <= 1'b0;
-            SW_ON <= 1'b0;
+            early <= 1'b0;
             count <= 5'd0;
         end else if (!busy) begin
             busy  <= req_p | req_n;
-            SW_ON <= req_p | req_n;
+            early <= req_p | req_n;
             count <= {1'b0, ~CODE};
         end else begin
             count <= count + 5'd1;
-            if (count == SWITCH_LAST)
-                SW_ON <= 1'b0;
-            if (count == TAIL_LAST)
-                busy <= 1'b0;
+            if (count == WIDTH_LAST) begin
+                busy  <= 1'b0;
+                early <= 1'b0;
+            end
         end
     end
+
+    // polarity of the flip
+    // Kept through a reset, so that a reset in a flip still knows which device to leave on.
+    always_ff @(posedge CLK) begin
+        if (!busy && (req_p || req_n))
+            from_n <= req_n;
+    end
+
+    // device left on until the hold-off expires
+    // It is released only with HOLD and HOLD_CLR both low, so neither a reset nor the end
+    // of the width opens it against the ring's current.
+    assign release_late = ~HOLD & ~HOLD_CLR;
+
+    always_ff @(posedge CLK or posedge release_late) begin
+        if (release_late)
+            late <= 1'b0;
+        else if (!busy && (req_p || req_n))
+            late <= 1'b1;
+    end
+
+    // the body diode of the early device carries what is left of the ring's current
+    assign ON_INN = from_n ? early : late;
+    assign ON_LX = from_n ? late : early;
 
 endmodule

@@ -6,7 +6,7 @@ if {[info exists ::env(PDK_ROOT)]} {
 set cells $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd
 set raw build/rtl/flip_sequencer.cdl
 set netlist build/rtl/flip_sequencer.spice
-set ports {DET_P DET_N CLK CODE[3] CODE[2] CODE[1] CODE[0] EN RST_N SW_ON CLK_REQ VDD VSS}
+set ports {DET_P DET_N HOLD CLK CODE[3] CODE[2] CODE[1] CODE[0] EN RST_N ON_LX ON_INN HOLD_CLR CLK_REQ VDD VSS}
 
 read_lef $cells/techlef/sky130_fd_sc_hd__nom.tlef
 read_lef $cells/lef/sky130_fd_sc_hd.lef
