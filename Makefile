@@ -1,10 +1,11 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists sequencer test clean
+.PHONY: all netlists sequencer sequencer-bench test clean
 
 all: netlists sequencer
 
@@ -27,6 +28,13 @@ build/rtl/flip_sequencer.spice: build/rtl/flip_sequencer.v scripts/write_sequenc
 	openroad -no_init -exit scripts/write_sequencer_spice.tcl > build/write_sequencer_spice.log 2>&1 || \
 	  { tail -n 30 build/write_sequencer_spice.log; exit 1; }
 	@test -s $@
+
+# the arming latches are kit cells, so the kit's functional models come along
+sequencer-bench:
+	@mkdir -p build/sim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/sim/sequencer_bench.vvp \
+	  tb/sequencer_bench.sv rtl/flip_sequencer.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/sim/sequencer_bench.vvp
 
 test:
 	python3 -m pytest -q tests
