@@ -6,8 +6,9 @@ S {}
 E {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=IBIAS_P}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=IBIAS_N}
-C {iopin.sym} -600 -320 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -600 -280 0 0 {name=p4 lab=VSS}
+C {iopin.sym} -600 -320 0 0 {name=p3 lab=IBIAS_H}
+C {iopin.sym} -600 -280 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -600 -240 0 0 {name=p5 lab=VSS}
 T {beta multiplier, weak inversion, about 100 nA a branch} -600 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M1 L=16 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -169,4 +170,14 @@ C {lab_pin.sym} 520 770 0 1 {name=l75 lab=on}
 C {lab_pin.sym} 520 830 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 520 800 0 1 {name=l77 lab=VSS}
 T {copy of M4} 610 790 0 0 0.2 0.2 {}
-T {no wire loads added: gate capacitance of M3 to M15 (about 1 pF on vn) dominates every node} -600 900 0 0 0.2 0.2 {}
+T {hold-off output, a copy of M2 that sources about 100 nA until its load reaches VDD} -600 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=M16 L=16 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 1100 0 0 {name=l78 lab=vp}
+C {lab_pin.sym} 20 1070 0 1 {name=l79 lab=VDD}
+C {lab_pin.sym} 20 1130 0 1 {name=l80 lab=IBIAS_H}
+C {lab_pin.sym} 20 1100 0 1 {name=l81 lab=VDD}
+T {matched to M2, L 16 keeps the current flat while the hold-off capacitor charges} 110 1090 0 0 0.2 0.2 {}
+T {no wire loads added: gate capacitance of M3 to M15 (about 1 pF on vn) dominates every node} -600 1250 0 0 0.2 0.2 {}

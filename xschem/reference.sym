@@ -11,16 +11,19 @@ L 4 -70 -60 70 -60 {}
 L 4 -70 60 70 60 {}
 L 4 -70 -60 -70 60 {}
 L 4 70 -60 70 60 {}
-L 7 70 -20 90 -20 {}
-T {IBIAS_P} 65 -25 0 1 0.15 0.15 {}
-L 7 70 20 90 20 {}
-T {IBIAS_N} 65 15 0 1 0.15 0.15 {}
+L 7 70 -40 90 -40 {}
+T {IBIAS_P} 65 -45 0 1 0.15 0.15 {}
+L 7 70 0 90 0 {}
+T {IBIAS_N} 65 -5 0 1 0.15 0.15 {}
+L 7 70 40 90 40 {}
+T {IBIAS_H} 65 35 0 1 0.15 0.15 {}
 L 7 -90 -20 -70 -20 {}
 T {VDD} -65 -25 0 0 0.15 0.15 {}
 L 7 -90 20 -70 20 {}
 T {VSS} -65 15 0 0 0.15 0.15 {}
-B 5 87.5 -22.5 92.5 -17.5 {name=IBIAS_P dir=inout}
-B 5 87.5 17.5 92.5 22.5 {name=IBIAS_N dir=inout}
+B 5 87.5 -42.5 92.5 -37.5 {name=IBIAS_P dir=inout}
+B 5 87.5 -2.5 92.5 2.5 {name=IBIAS_N dir=inout}
+B 5 87.5 37.5 92.5 42.5 {name=IBIAS_H dir=inout}
 B 5 -92.5 -22.5 -87.5 -17.5 {name=VDD dir=inout}
 B 5 -92.5 17.5 -87.5 22.5 {name=VSS dir=inout}
 T {@symname} -40 -5 0 0 0.2 0.2 {}

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -70 -60 70 -60 {}
+L 4 -70 60 70 60 {}
+L 4 -70 -60 -70 60 {}
+L 4 70 -60 70 60 {}
+L 7 -90 -40 -70 -40 {}
+T {HOLD_CLR} -65 -45 0 0 0.15 0.15 {}
+L 7 70 -40 90 -40 {}
+T {HOLD} 65 -45 0 1 0.15 0.15 {}
+L 7 -90 0 -70 0 {}
+T {IBIAS} -65 -5 0 0 0.15 0.15 {}
+L 7 70 0 90 0 {}
+T {VDD} 65 -5 0 1 0.15 0.15 {}
+L 7 70 40 90 40 {}
+T {VSS} 65 35 0 1 0.15 0.15 {}
+B 5 -92.5 -42.5 -87.5 -37.5 {name=HOLD_CLR dir=in}
+B 5 87.5 -42.5 92.5 -37.5 {name=HOLD dir=out}
+B 5 -92.5 -2.5 -87.5 2.5 {name=IBIAS dir=inout}
+B 5 87.5 -2.5 92.5 2.5 {name=VDD dir=inout}
+B 5 87.5 37.5 92.5 42.5 {name=VSS dir=inout}
+T {@symname} -40 -5 0 0 0.2 0.2 {}
+T {@name} -65 -75 0 0 0.2 0.2 {}
