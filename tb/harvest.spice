@@ -1,14 +1,14 @@
-bias-flip rectifier harvest bench
+bias-flip rectifier harvesting from the bench harvester
 .include build/xschem/biasflip_rectifier.spice
-.param t0=300u polarity=1
+.param t0=300u polarity=1 code=8
 .include tb/rectifier_bench.inc
 
-.save v(inp) v(inn) v(xdut.sw_on) v(vstore) i(vist) i(vidd)
-.tran 1u 9.25m 0 5u
+.save v(inp) v(inn) v(vdd) v(vstore) v(xdut.on_lx) v(xdut.on_inn) i(vist) i(vidd)
+
 .control
-run
-set filetype=binary
-let sw_on = v(xdut.sw_on)
-write harvest.raw v(inp) v(inn) sw_on v(vstore) i(vist) i(vidd)
+set num_threads=1
+tran 20n 9.25m 0 2u
 .endc
+
+.include scripts/harvest_figures.inc
 .end

@@ -1,6 +1,8 @@
 .param ip=40.715u fh=225
+.param code3={floor(code/8)} code2={floor(code/4) - 2*floor(code/8)}
+.param code1={floor(code/2) - 2*floor(code/4)} code0={code - 2*floor(code/2)}
 
-* harvester: current zero at t0, INP high before it for polarity 1, INN high for -1
+* harvester, current zero at t0 with INP high before it (polarity 1) or INN high (-1)
 Ih inn inp dc 0 sin(0 {ip*polarity} {fh} 0 0 {180 - 360*fh*t0})
 Cp inp inn 12n
 Rp inp inn 600k
@@ -22,23 +24,31 @@ Rdd vdd_src vdd 10
 Cdd vdd 0 1n
 Vidd vdd vdd_pin 0
 
-* chip oscillator, running while enabled from CLK_REQ, phase counted from its enable
+* chip oscillator, running only while CLK_REQ is high, with its phase counted from the
+* enable, and the kit clock gate standing for the oscillator's own enable
 Bph 0 phase i = v(clk_req) > {vdd/2} ? 1e-6 : -v(phase)*1e-3
 Cph phase 0 1p
 Bosc osc 0 v = v(clk_req) > {vdd/2} ? {vdd}*0.5*(1 - tanh(20*sin(6.283185e7*v(phase)*1e-6))) : 0
 Rosc osc osc_in 1k
 xgate osc_in clk_req 0 0 vdd vdd clk sky130_fd_sc_hd__dlclkp_1
 
-* control pins, CODE 8
-Vcode3 code3_src 0 {vdd}
+* control pins
+Vcode3 code3_src 0 {vdd*code3}
 Rcode3 code3_src code3 1k
-Rcode2 code2 0 1k
-Rcode1 code1 0 1k
-Rcode0 code0 0 1k
+Vcode2 code2_src 0 {vdd*code2}
+Rcode2 code2_src code2 1k
+Vcode1 code1_src 0 {vdd*code1}
+Rcode1 code1_src code1 1k
+Vcode0 code0_src 0 {vdd*code0}
+Rcode0 code0_src code0 1k
 Ven en_src 0 {vdd}
 Ren en_src en 1k
 Vrst rst_src 0 pwl(0 0 20u 0 20.005u {vdd})
 Rrst rst_src rst_n 1k
+
+* The flops that reset does not reach start idle, as in a block settled between flips,
+* because an operating point can leave them in either state.
+.nodeset v(xdut.xseq.late)=0 v(xdut.xseq.from_n)=0
 
 * pads and wires
 Cpad1 inp 0 2p

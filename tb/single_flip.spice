@@ -1,16 +1,15 @@
-bias-flip rectifier single-flip bench
+bias-flip rectifier around one crossing
 .include build/xschem/biasflip_rectifier.spice
-.param t0=200u
+.param t0=200u polarity=1 code=8
 .include tb/rectifier_bench.inc
 
-.save v(inp) v(inn) v(xdut.sw_on) v(xdut.det_p) v(xdut.det_n)
-.tran 1u 500u 0 2u
+.save v(inp) v(inn) v(lx) v(vdd) v(xdut.on_lx) v(xdut.on_inn) v(xdut.det_p) v(xdut.det_n)
++ v(xdut.xswitch.cs) v(xdut.xswitch.boot) v(xdut.xswitch.glx) v(xdut.xswitch.ginn)
+
 .control
-run
-set filetype=binary
-let sw_on = v(xdut.sw_on)
-let det_p = v(xdut.det_p)
-let det_n = v(xdut.det_n)
-write single_flip.raw v(inp) v(inn) sw_on det_p det_n
+set num_threads=1
+tran 20n 500u 0 1u
 .endc
+
+.include scripts/single_flip_figures.inc
 .end

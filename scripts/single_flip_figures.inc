@@ -1,0 +1,89 @@
+.control
+let record_end = time[length(time) - 1]
+if record_end lt 450u
+  echo "Error: the record ends at $&record_end s, before the crossing's aftermath"
+  quit 1
+end
+meas tran vdd_level find v(vdd) at=10u
+let threshold = vdd_level / 2
+let cp_voltage = v(inp) - v(inn)
+let closed = v(xdut.on_lx) gt threshold
+let points = length(closed)
+let edges = closed[1,points - 1] - closed[0,points - 2]
+let rising = edges gt 0.5
+let flips = mean(rising) * length(rising)
+echo "flips = $&flips"
+
+* the flip: lag, ratio 50 ns after the first gate opens
+let flip_start = -1
+meas tran flip_start when v(xdut.on_lx)=$&threshold rise=1
+if flip_start gt 0
+  let lag_us = 1e6 * (flip_start - 200u)
+  echo "flip_lag_us = $&lag_us"
+  let open_lx = 1
+  let open_inn = 1
+  meas tran open_lx when v(xdut.on_lx)=$&threshold fall=1 from=$&flip_start
+  meas tran open_inn when v(xdut.on_inn)=$&threshold fall=1 from=$&flip_start
+  let first_open = open_lx
+  if open_inn lt open_lx
+    let first_open = open_inn
+  end
+  if first_open lt 1
+    let before_time = flip_start - 10n
+    meas tran before find cp_voltage at=$&before_time
+    let after_time = first_open + 50n
+    meas tran after find cp_voltage at=$&after_time
+    let ratio = -after / before
+    echo "flip_ratio = $&ratio"
+  else
+    echo "the switch never opened after $&flip_start s"
+  end
+
+* the comparator that did not start the flip falls once the recharge has died away,
+* which arms it for the next crossing
+  meas tran inp_start find v(inp) at=100u
+  meas tran inn_start find v(inn) at=100u
+  let arm = -1
+  if inp_start gt inn_start
+    meas tran arm when v(xdut.det_p)=$&threshold fall=1 from=$&flip_start
+  else
+    meas tran arm when v(xdut.det_n)=$&threshold fall=1 from=$&flip_start
+  end
+  if arm gt 0
+    let arm_us = 1e6 * (arm - flip_start)
+    echo "arm_us = $&arm_us"
+  end
+end
+
+* pin and switch stress from the crossing on
+let window = time ge 150u
+let outside = 1e3 * (1 - window)
+let lx_min = vecmin(v(lx) + outside)
+let lx_max = vecmax(v(lx) - outside)
+let inp_min = vecmin(v(inp) + outside)
+let inp_max = vecmax(v(inp) - outside)
+let inn_min = vecmin(v(inn) + outside)
+let inn_max = vecmax(v(inn) - outside)
+echo "lx_min_v = $&lx_min"
+echo "lx_max_v = $&lx_max"
+echo "inp_min_v = $&inp_min"
+echo "inp_max_v = $&inp_max"
+echo "inn_min_v = $&inn_min"
+echo "inn_max_v = $&inn_max"
+let cs = v(xdut.xswitch.cs)
+let boot = v(xdut.xswitch.boot)
+let cs_min = vecmin(cs + outside)
+let cs_max = vecmax(cs - outside)
+let boot_max = vecmax(boot - outside)
+echo "cs_min_v = $&cs_min"
+echo "cs_max_v = $&cs_max"
+echo "boot_max_v = $&boot_max"
+let vds_lx = vecmax(abs(v(lx) - cs) - outside)
+let vds_inn = vecmax(abs(v(inn) - cs) - outside)
+let vdg_lx = vecmax(abs(v(lx) - v(xdut.xswitch.glx)) - outside)
+let vdg_inn = vecmax(abs(v(inn) - v(xdut.xswitch.ginn)) - outside)
+echo "vds_lx_max_v = $&vds_lx"
+echo "vds_inn_max_v = $&vds_inn"
+echo "vdg_lx_max_v = $&vdg_lx"
+echo "vdg_inn_max_v = $&vdg_inn"
+.endc

@@ -1,0 +1,30 @@
+* one flip at 210 us with flat stretches, so every extreme is known: before the window
+* (150 us) LX and the common source stand far apart and must be ignored, and each
+* comparator falls at its own time after the flip (arm_p and arm_n, in us)
+.param f=210u
+.param ta={f} tb={f + 1n} tc={f + 1.6u} td={f + 1.6u + 1n} te={f + 1.9u} tf={f + 1.9u + 1n}
+.param high={pol > 0 ? 1.2 : 0} low={pol > 0 ? 0 : 1.2}
+.param endp={pol > 0 ? 0 : 1.2*ratio} endn={pol > 0 ? 1.2*ratio : 0}
+
+vdd vdd 0 1.8
+vinp inp 0 pwl(0 {high} {ta} {high} {tb} 0.6 {tc} 0.6 {td} {endp} 1 {endp})
+vinn inn 0 pwl(0 {low} {ta} {low} {tb} 0.6 {tc} 0.6 {td} {endn} 1 {endn})
+vlx lx 0 pwl(0 1.6 149u 1.6 149.001u 1.2 {ta} 1.2 {tb} 0.5 {tc} 0.5 {td} -0.45 {te} -0.45 {tf} 0 1 0)
+
+.subckt switchnodes
+vcs cs 0 pwl(0 -1 149u -1 149.001u 0 {ta} 0 {tb} 0.55 {tc} 0.55 {td} -0.1 {te} -0.1 {tf} 0 1 0)
+vboot boot 0 pwl(0 1.8 {ta} 1.8 {tb} 2.35 {tc} 2.35 {td} 1.7 1 1.7)
+vglx glx 0 pwl(0 0 {ta} 0 {tb} 2.35 {tc} 2.35 {td} 0 1 0)
+vginn ginn 0 pwl(0 0 {ta} 0 {tb} 2.35 {tc} 2.35 {td} 0 1 0)
+.ends
+
+.subckt block
+von_lx on_lx 0 pwl(0 0 {ta} 0 {tb} 1.8 {pol > 0 ? f + 12u : f + 1.6u} 1.8 {pol > 0 ? f + 12.001u : f + 1.601u} 0)
+von_inn on_inn 0 pwl(0 0 {ta} 0 {tb} 1.8 {pol > 0 ? f + 1.6u : f + 12u} 1.8 {pol > 0 ? f + 1.601u : f + 12.001u} 0)
+vdet_p det_p 0 pwl(0 {pol > 0 ? 1.8 : 0} {f - 1u} {pol > 0 ? 1.8 : 0} {f - 0.999u} 1.8
++ {f + arm_p} 1.8 {f + arm_p + 1n} 0)
+vdet_n det_n 0 pwl(0 {pol > 0 ? 0 : 1.8} {f - 1u} {pol > 0 ? 0 : 1.8} {f - 0.999u} 1.8
++ {f + arm_n} 1.8 {f + arm_n + 1n} 0)
+xswitch switchnodes
+.ends
+xdut block

@@ -1,0 +1,83 @@
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def run_case(name):
+    result = subprocess.run(
+        ["ngspice", "-b", f"{name}.spice"],
+        cwd=CASES,
+        capture_output=True,
+        text=True,
+        timeout=300,
+    )
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return result, figures
+
+
+def test_harvest_known_waveforms():
+    result, figures = run_case("harvest_known")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["power_uw"] == [pytest.approx(24.0, abs=0.05)]
+    assert figures["idd_ua"] == [pytest.approx(2.0, abs=0.01)]
+    assert figures["flips"] == [4]
+    assert figures["flip_lag_us"] == pytest.approx([10, -20, 35, 5], abs=0.01)
+    assert figures["flip_ratio"] == pytest.approx([0.6, 0.7, 0.5, 0.65], abs=0.002)
+
+
+def test_harvest_crossing_without_flip_prints_no_lag():
+    result, figures = run_case("harvest_missing")
+    assert figures["flips"] == [3]
+    assert figures["flip_lag_us"] == pytest.approx([10, -20, 5], abs=0.01)
+    assert figures["flip_ratio"] == pytest.approx([0.6, 0.7, 0.65], abs=0.002)
+    assert "no flip at the crossing" in result.stdout
+
+
+def test_harvest_short_record_fails():
+    result, figures = run_case("harvest_truncated")
+    assert result.returncode != 0
+    assert "power_uw" not in figures
+    assert "flip_ratio" not in figures
+
+
+@pytest.mark.parametrize(
+    "case, ratio, arm, inp_max, inn_max, vds_inn",
+    [
+        ("single_flip_from_n", 0.62, 80, 1.2, 0.744, 0.844),
+        ("single_flip_from_p", 0.58, 120, 0.696, 1.2, 1.2),
+    ],
+)
+def test_single_flip_known_waveforms(case, ratio, arm, inp_max, inn_max, vds_inn):
+    result, figures = run_case(case)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["flips"] == [1]
+    assert figures["flip_lag_us"] == [pytest.approx(10, abs=0.01)]
+    assert figures["flip_ratio"] == [pytest.approx(ratio, abs=0.002)]
+    assert figures["arm_us"] == [pytest.approx(arm, abs=0.01)]
+    assert figures["lx_min_v"] == [pytest.approx(-0.45, abs=1e-3)]
+    assert figures["lx_max_v"] == [pytest.approx(1.2, abs=1e-3)]
+    assert figures["inp_max_v"] == [pytest.approx(inp_max, abs=1e-3)]
+    assert figures["inn_max_v"] == [pytest.approx(inn_max, abs=1e-3)]
+    assert figures["cs_min_v"] == [pytest.approx(-0.1, abs=1e-3)]
+    assert figures["cs_max_v"] == [pytest.approx(0.55, abs=1e-3)]
+    assert figures["boot_max_v"] == [pytest.approx(2.35, abs=1e-3)]
+    assert figures["vds_lx_max_v"] == [pytest.approx(1.2, abs=1e-3)]
+    assert figures["vds_inn_max_v"] == [pytest.approx(vds_inn, abs=1e-3)]
+    assert figures["vdg_lx_max_v"] == [pytest.approx(1.85, abs=1e-3)]
+    assert figures["vdg_inn_max_v"] == [pytest.approx(1.75, abs=1e-3)]
+
+
+def test_single_flip_short_record_fails():
+    result, figures = run_case("single_flip_truncated")
+    assert result.returncode != 0
+    assert "flips" not in figures
