@@ -25,6 +25,7 @@ module flip_sequencer (
     logic       from_n;
     logic       early, late;
     logic       release_late;
+    logic       late_next;
 
     assign stop = ~EN | ~RST_N;
     assign CLK_REQ = req_p | req_n | busy;
@@ -97,15 +98,18 @@ module flip_sequencer (
 
     // device left on until the hold-off expires
     // It is released only with HOLD and HOLD_CLR both low, so neither a reset nor the end
-    // of the width opens it against the ring's current.
+    // of the width opens it against the ring's current. Nothing else clears it, so its
+    // state at power-up stands until the first hold-off after reset has run; the kit flop
+    // is placed by name so that a testbench can start it idle.
     assign release_late = ~HOLD & ~HOLD_CLR;
+    assign late_next = late | (~busy & (req_p | req_n));
 
-    always_ff @(posedge CLK or posedge release_late) begin
-        if (release_late)
-            late <= 1'b0;
-        else if (!busy && (req_p || req_n))
-            late <= 1'b1;
-    end
+    sky130_fd_sc_hd__dfrtp_1 late_flop (
+        .CLK(CLK),
+        .D(late_next),
+        .RESET_B(~release_late),
+        .Q(late)
+    );
 
     // the body diode of the early device carries what is left of the ring's current
     assign ON_INN = from_n ? early : late;

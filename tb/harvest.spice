@@ -7,6 +7,10 @@ bias-flip rectifier harvesting from the bench harvester
 
 .control
 set num_threads=1
+
+* CP couples INP and INN tightly while their common mode sits on a few pF of pads and
+* junctions, and the trapezoidal rule rings on that node at every step
+option method=gear
 tran 20n 9.25m 0 2u
 .endc
 

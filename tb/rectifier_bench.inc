@@ -6,7 +6,7 @@
 Ih inn inp dc 0 sin(0 {ip*polarity} {fh} 0 0 {180 - 360*fh*t0})
 Cp inp inn 12n
 Rp inp inn 600k
-.nodeset v(inp)={polarity > 0 ? vstore + 0.05 : -0.02} v(inn)={polarity > 0 ? -0.02 : vstore + 0.05}
+.ic v(inp)={polarity > 0 ? vstore + 0.05 : -0.02} v(inn)={polarity > 0 ? -0.02 : vstore + 0.05}
 
 * external inductor, Q of 10 at 310 kHz
 Lx inp lxm 22u
@@ -28,6 +28,7 @@ Vidd vdd vdd_pin 0
 * enable, and the kit clock gate standing for the oscillator's own enable
 Bph 0 phase i = v(clk_req) > {vdd/2} ? 1e-6 : -v(phase)*1e-3
 Cph phase 0 1p
+Rph phase 0 1g
 Bosc osc 0 v = v(clk_req) > {vdd/2} ? {vdd}*0.5*(1 - tanh(20*sin(6.283185e7*v(phase)*1e-6))) : 0
 Rosc osc osc_in 1k
 xgate osc_in clk_req 0 0 vdd vdd clk sky130_fd_sc_hd__dlclkp_1
@@ -46,9 +47,10 @@ Ren en_src en 1k
 Vrst rst_src 0 pwl(0 0 20u 0 20.005u {vdd})
 Rrst rst_src rst_n 1k
 
-* The flops that reset does not reach start idle, as in a block settled between flips,
-* because an operating point can leave them in either state.
-.nodeset v(xdut.xseq.late)=0 v(xdut.xseq.from_n)=0
+* Reset does not reach the flop that holds the second gate, and an operating point can
+* leave it in either state, so its slave latch starts idle, as in a block settled between
+* flips.
+.ic v(xdut.xseq.xlate_flop.a_1108_47#)=0
 
 * pads and wires
 Cpad1 inp 0 2p

@@ -126,9 +126,14 @@ module sequencer_bench;
         flips = flips + 1;
 
     // the diode-side gate opens first, with CLK_REQ, after exactly 8 + CODE cycles
+    real rise_lx, rise_inn;
+
+    always @(posedge on_lx) rise_lx = $realtime;
+    always @(posedge on_inn) rise_inn = $realtime;
+
     always @(negedge in_flip) begin
         real width;
-        width = $realtime - flip_start;
+        width = $realtime - (on_lx ? rise_inn : rise_lx);
         if (rst_n && en) begin
             codes_seen[code] = 1'b1;
             if (width < (8 + code) * CLOCK_PERIOD - 0.5 || width > (8 + code) * CLOCK_PERIOD + 0.5) begin

@@ -8,6 +8,10 @@ bias-flip rectifier around one crossing
 
 .control
 set num_threads=1
+
+* CP couples INP and INN tightly while their common mode sits on a few pF of pads and
+* junctions, and the trapezoidal rule rings on that node at every step
+option method=gear
 tran 20n 500u 0 1u
 .endc
 

@@ -58,35 +58,45 @@ C {lab_pin.sym} -200 190 0 0 {name=l18 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 160 0 0 {name=CW2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} -100 130 0 0 {name=l19 lab=INN}
 C {lab_pin.sym} -100 190 0 0 {name=l20 lab=VSS}
-T {clamps for the inductor's return current after a kick, 26 mA within about 0.8 V} -300 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/diode.sym} 0 420 0 0 {name=D1 model=diode_pw2nd_05v5 area=1000 perim=130 spiceprefix=X}
-C {lab_pin.sym} 0 450 0 0 {name=l21 lab=VSS}
-C {lab_pin.sym} 0 390 0 0 {name=l22 lab=INP}
-T {1000 um2: 0.78 V at 26 mA typical, 0.5 nA reverse when hot} 40 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 160 420 0 0 {name=D2 model=diode_pw2nd_05v5 area=1000 perim=130 spiceprefix=X}
-C {lab_pin.sym} 160 450 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 160 390 0 0 {name=l24 lab=INN}
-T {as D1} 200 410 0 0 0.2 0.2 {}
-T {clamps to VSTORE: n+ on VSTORE in an isolated p-well on the pin, since the kit's p+ to n-well
-junction needs over 0.9 V at 26 mA whatever its area} -300 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 660 0 0 {name=D3 model=diode_pw2nd_05v5 area=1000 perim=130 spiceprefix=X}
-C {lab_pin.sym} 0 690 0 0 {name=l25 lab=INP}
-C {lab_pin.sym} 0 630 0 0 {name=l26 lab=VSTORE}
-T {as D1} 40 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 160 660 0 0 {name=D4 model=diode_pw2nd_05v5 area=1000 perim=130 spiceprefix=X}
-C {lab_pin.sym} 160 690 0 0 {name=l27 lab=INN}
-C {lab_pin.sym} 160 630 0 0 {name=l28 lab=VSTORE}
-T {as D1} 200 650 0 0 0.2 0.2 {}
-T {junctions of the two isolated p-wells, deep n-well on VSTORE} -300 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 880 0 0 {name=D5 model=model__parasitic__diode_pw2dn area=1300 perim=150 spiceprefix=X}
-C {lab_pin.sym} 0 910 0 0 {name=l29 lab=INP}
-C {lab_pin.sym} 0 850 0 0 {name=l30 lab=VSTORE}
-T {p-well of D3 to deep n-well} 40 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 160 880 0 0 {name=D6 model=model__parasitic__diode_pw2dn area=1300 perim=150 spiceprefix=X}
-C {lab_pin.sym} 160 910 0 0 {name=l31 lab=INN}
-C {lab_pin.sym} 160 850 0 0 {name=l32 lab=VSTORE}
-T {p-well of D4 to deep n-well} 200 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 400 880 0 0 {name=D7 model=model__parasitic__diode_ps2dn area=3500 perim=250 spiceprefix=X}
-C {lab_pin.sym} 400 910 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 400 850 0 0 {name=l34 lab=VSTORE}
-T {substrate to both deep n-wells} 440 870 0 0 0.2 0.2 {}
+T {clamps for the inductor's return current after a kick. MOS rather than the kit's
+pw2nd diode, whose near-zero series resistance makes ngspice lose convergence} -300 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MC1 L=0.15 W=200 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 450 0 0 {name=lMC1g lab=VSS}
+C {lab_pin.sym} 20 420 0 1 {name=lMC1d lab=INP}
+C {lab_pin.sym} 20 480 0 1 {name=lMC1s lab=VSS}
+C {lab_pin.sym} 20 450 0 1 {name=lMC1b lab=VSS}
+T {gate on VSS: conducts with its drain junction once INP falls a threshold below VSS} 110 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MC2 L=0.15 W=200 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=lMC2g lab=VSS}
+C {lab_pin.sym} 20 570 0 1 {name=lMC2d lab=INN}
+C {lab_pin.sym} 20 630 0 1 {name=lMC2s lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=lMC2b lab=VSS}
+T {as MC1} 110 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MC3 L=0.15 W=400 nf=40 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 750 0 0 {name=lMC3g lab=VSTORE}
+C {lab_pin.sym} 20 720 0 1 {name=lMC3d lab=VSTORE}
+C {lab_pin.sym} 20 780 0 1 {name=lMC3s lab=INP}
+C {lab_pin.sym} 20 750 0 1 {name=lMC3b lab=VSTORE}
+T {gate on VSTORE: conducts with its drain junction once INP rises a threshold above VSTORE} 110 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MC4 L=0.15 W=400 nf=40 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 900 0 0 {name=lMC4g lab=VSTORE}
+C {lab_pin.sym} 20 870 0 1 {name=lMC4d lab=VSTORE}
+C {lab_pin.sym} 20 930 0 1 {name=lMC4s lab=INN}
+C {lab_pin.sym} 20 900 0 1 {name=lMC4b lab=VSTORE}
+T {as MC3} 110 890 0 0 0.2 0.2 {}

@@ -1,0 +1,69 @@
+Design notes
+============
+
+Changes from the first plan
+---------------------------
+
+The rectifier was first planned with one switch gate (SW_ON), a blanking time of eight clock
+edges after the width, and LX clamped to VSTORE alone. The current architecture replaces all
+three, and the design follows it:
+
+* The switch has two gates (ON_LX and ON_INN) from floating drivers on one bootstrap. At the end
+  of the width the sequencer opens the device whose body diode carries the ring's current, so a
+  width at or short of the half period ends without an inductive kick.
+* Blanking is the clockless hold-off cell. CLK_REQ falls with the width, so the clock runs only
+  during a flip, and the second gate opens when HOLD falls.
+* INP, INN and LX are clamped to both VSS and VSTORE, and LX has an RC snubber.
+
+Failures met on the way
+-----------------------
+
+Each entry gives what failed, why, and what was changed.
+
+Inherited comparator too slow under mismatch
+   The first comparator's delay on the 100 uV/us ramp spread from 12.8 to 26 us over the 40
+   mismatch samples at typical, against 20 us, and its trip points sat symmetric about 0 V with
+   about 0.6 mV of hysteresis. Its cross-coupled loads and matched second stage added offset and
+   slowed the output, and with the input pair's well on the tail a kick to 2.2 V pulled the tail
+   below VSS, so recovery never came in under 3 us. The comparator now has a mirror load, a
+   3 % wider output side that places the upward trip near +2 mV, a switched hysteresis current,
+   and the pair's well on VDD. Delay is 4.0 to 4.8 us and offset sigma 1.07 mV at typical.
+
+Junction clamps stall the transient
+   The first bridge clamps were the kit's junction diodes. The p+ to n-well diode needs more
+   than 0.9 V for 26 mA at typical, whatever its area, because of its series resistance. The
+   n+ to p-well diode (pw2nd) carries 26 mA at 0.78 V, but its model divides a series
+   resistance of about 1 nOhm by the area, so its internal node has a conductance near 1e12 S.
+   Its current then comes out in steps of about 2 uA near 0 V, and every whole-block run
+   stopped with "timestep too small" within the first microsecond. The clamps are MOS devices
+   instead (nfet_01v8 with gate on VSS, pfet_01v8 with gate on VSTORE), whose drain junctions
+   and channels carry the current with well-behaved models. Their drop at 26 mA is judged with
+   the off-tune codes.
+
+Clock edges lost at the default timestep control
+   With ngspice's default truncation-error tolerance (trtol 7), a transistor run of the
+   synthesised sequencer on a 10 MHz clock skipped a count at the end of the width, so the
+   switch stayed closed 4.6 us instead of 1.6 us. The whole-block benches set trtol to 1, which
+   gives the width of the logic bench.
+
+Second gate's flop at power-up
+   The flop that holds the second gate is cleared only when the hold-off expires, so an
+   operating point can leave it set, which closes one device at the start of a run and lets the
+   other's body diode start a flip. The flop is placed as a named kit cell, and the whole-block
+   benches start its slave latch cleared.
+
+Long, narrow device at the slow corner
+   nfet_01v8 at W 0.42 um and L 20 um fails the slow model's parameter check (negative Pclm). The
+   hold-off's current-starving devices use L 8 um instead.
+
+Stale measurements
+   A failed meas in ngspice keeps its last value, so the first harvest figures printed the lag of
+   the previous crossing when a crossing had no flip, and a record cut short still gave a power
+   averaged over what was there. Every per-crossing measure is now cleared before it is taken,
+   a crossing with no flip prints nothing, and a record that ends before the window stops the run
+   with an error. The known-waveform tests in tests/ cover all three.
+
+Unknown-value check in Icarus
+   Icarus returns true from $isunknown on a concatenation of known nets, so the sequencer bench
+   counted unknown outputs where there were none. The bench tests the reduction XOR of the outputs
+   against x instead.
