@@ -26,6 +26,15 @@ module flip_sequencer (
     logic       early, late;
     logic       release_late;
     logic       late_next;
+    logic       clock;
+
+    // clock buffer
+    // CLK arrives with 2 pF of pad and wire, so its edge is slow, and flops that switch at
+    // different points of it race each other. A kit clock buffer gives them one sharp edge.
+    sky130_fd_sc_hd__clkbuf_2 clock_buffer (
+        .A(CLK),
+        .X(clock)
+    );
 
     assign stop = ~EN | ~RST_N;
     assign CLK_REQ = req_p | req_n | busy;
@@ -71,7 +80,7 @@ module flip_sequencer (
     end
 
     // flip width
-    always_ff @(posedge CLK or posedge stop) begin
+    always_ff @(posedge clock or posedge stop) begin
         if (stop) begin
             busy  <= 1'b0;
             early <= 1'b0;
@@ -91,7 +100,7 @@ module flip_sequencer (
 
     // polarity of the flip
     // Kept through a reset, so that a reset in a flip still knows which device to leave on.
-    always_ff @(posedge CLK) begin
+    always_ff @(posedge clock) begin
         if (!busy && (req_p || req_n))
             from_n <= req_n;
     end
@@ -105,7 +114,7 @@ module flip_sequencer (
     assign late_next = late | (~busy & (req_p | req_n));
 
     sky130_fd_sc_hd__dfrtp_1 late_flop (
-        .CLK(CLK),
+        .CLK(clock),
         .D(late_next),
         .RESET_B(~release_late),
         .Q(late)

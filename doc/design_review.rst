@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the specification and the plan, in
+two rounds. Each finding below gives the failing case, its severity, the fix now in the design,
+and the run or test that covers it. Runs named ``harvest``, ``single_flip``, ``switch_ron``,
+``comparator_offset``, ``ref_startup``, ``holdoff`` and ``sequencer_bench`` are benches of
+``signoff/biasflip.toml``. A row marked *not yet run* names the run that will cover it once the
+part it needs is built.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ss_n40C_1v50, VSTORE 1.2 V, CODE 8, flips that start with INN high: the switch gate
+       at VDD leaves 0.3 V of drive on a source near VSTORE
+     - Serious
+     - Bootstrapped gate drive on the common source, so each gate sits at VDD above it
+     - ``switch_ron`` at terminals of 0.1, 0.6 and 1.3 V with 25 mA, both directions, and
+       ``harvest`` flip ratio printed for every crossing (both polarities)
+   * - 2
+     - ``switch_ron`` at ss_n40C_1v50, terminals at 0.6 V: body effect from a body on VSS
+       leaves no overdrive
+     - Serious
+     - Switch pair in an isolated p-well tied to the common source
+     - ``switch_ron``
+   * - 3
+     - EN low or VDD absent: the cross-coupled bridge latches and the storage feeds RP
+     - Serious
+     - No plain-bridge mode is claimed. EN low stops charging, and detection must never miss
+     - ``make en-low`` records the storage current with EN low (doc/records/en_low.txt)
+   * - 4
+     - ``harvest`` started at the harvester zero: the leg has already reversed, so the first
+       crossing is missed
+     - Serious
+     - The bench starts 0.3 ms before a crossing in forward conduction and prints a lag for
+       every crossing in its window
+     - ``harvest`` (a crossing without a flip prints no lag, so flip_lag fails), and the
+       known-waveform tests of the harvest figures
+   * - 5
+     - RST_N released before the reference settles: a spurious edge on the held-high
+       comparator flips at a wrong phase and alternate arming locks the block up
+     - Serious
+     - Each comparator is armed on its own, once seen low with CLK_REQ and HOLD low
+     - ``sequencer_bench`` spurious-edge case (row sequencer_crossings), ``single_flip``
+       arm_us and one flip at both polarities. The power-up run on transistors is not yet run
+   * - 6
+     - CODE 8 ends with 0.5 to 1.3 mA left, which can pull the falling leg below VSS and
+       re-trigger a comparator
+     - Minor
+     - Superseded by item 13: the diode-side device opens first and the hold-off blanks both
+       comparators
+     - ``single_flip`` flips at both polarities
+   * - 7
+     - LX above the 1.8 V range at CODE 0, and off leakage with the gate on VSS
+     - Minor
+     - Superseded by items 12, 15 and 16. The off gate is held at the common source
+     - ``single_flip`` at CODE 0 and 15 (not yet run), ``switch_ron`` off_leak_na
+   * - 8
+     - The recharge holds the newly grounded leg about 0.25 V above VSS, so a sign-based guard
+       does nothing
+     - Minor
+     - Edge arming, as item 5
+     - ``single_flip`` arm_us
+   * - 9
+     - The lag budget ignored RP: the leg reverses 35 us before the harvester zero
+     - Minor
+     - Lag counted from the harvester zero, negative values allowed
+     - ``harvest`` flip_lag_us
+   * - 10
+     - Budget figures: 16.0 Ohm allowed for a ratio of 0.55, 25 mA ring peak, 450 flips a
+       second, VSTORE 1.4 V
+     - Minor
+     - Corrected in the plan and used for the switch and clamp sizes
+     - ``switch_ron`` at 25 mA
+   * - 11
+     - CI's critical path left out the model run and the fault reruns
+     - Minor
+     - Written into the plan
+     - CI time recorded in the README
+
+Second round: widths far from the half period
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - VSTORE 1.4 V, CODE 0, INN high: LX has no clamp once the p-well follows it
+     - Serious
+     - Two gates. The device whose body diode carries the ring's current opens first. LX is
+       clamped to VSS and VSTORE
+     - ``single_flip`` at CODE 0 and 15, both polarities, VSTORE 1.0 and 1.4 V (not yet run)
+   * - 13
+     - CODE 0: a comparator recovering from a kick arms itself after 8 edges and flips again
+     - Serious
+     - Comparator recovery within 3 us, and the clockless hold-off blanks arming for at least
+       3 us
+     - ``comparator_offset`` recovery_us, ``holdoff`` hold_us, ``sequencer_bench``
+       row sequencer_blanking
+   * - 14
+     - The model's CODE curve with a fixed ratio
+     - Serious
+     - The model rings CP for the coded width and keeps the latch state
+     - Not yet built (model)
+   * - 15
+     - Inductor return current through INP and INN after a kick
+     - Serious
+     - INP and INN clamped to VSS and VSTORE in the bridge
+     - ``single_flip`` pin extremes at CODE 0 and 15 (not yet run)
+   * - 16
+     - The opened device blocks VSTORE + 1.6 V after a kick
+     - Serious
+     - Opening order of item 12. The datasheet limits CODE to the half period
+     - ``single_flip`` vds and vdg maxima
+   * - 17
+     - CLK_REQ held 6.4 us after the switch opens
+     - Serious
+     - CLK_REQ falls with the width. Blanking is the hold-off cell
+     - ``sequencer_bench`` row sequencer_request, ``harvest`` idd_ua
+   * - 18
+     - RST_N or EN pulsed just after a kick arms a disturbed comparator
+     - Serious
+     - HOLD_CLR is high while RST_N or EN is low, so the hold-off runs after release
+     - ``sequencer_bench`` row sequencer_reset and the EN cases
+   * - 19
+     - LX rings when the diode's current reaches zero
+     - Serious
+     - RC snubber on LX
+     - ``single_flip`` LX extremes
+   * - 20
+     - A small bootstrap leaves DET_P flips short of drive
+     - Serious
+     - Bootstrap of at least 20 times both gates' charge, refreshed for both polarities
+     - ``switch_ron`` from its own bootstrap (boot_sag_pct), ``harvest`` ratios of both
+       polarities
+   * - 21
+     - Reset at the ring's peak opens both devices against the current
+     - Serious
+     - The second gate drops only when the hold-off has expired
+     - ``sequencer_bench`` row sequencer_reset. The transistor run with RST_N at the peak is not
+       yet run
+   * - 22
+     - CODE 15 stress understated
+     - Serious
+     - Figure corrected, single_flip prints the common source and bootstrap
+     - ``single_flip`` cs and boot extremes
