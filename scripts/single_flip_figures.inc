@@ -39,15 +39,24 @@ if flip_start gt 0
     echo "the switch never opened after $&flip_start s"
   end
 
-* the comparator that did not start the flip falls once the recharge has died away,
-* which arms it for the next crossing
+* the comparator that did not start the flip is armed once it is seen low after the
+* hold-off, normally when the recharge has died away
   meas tran inp_start find v(inp) at=100u
   meas tran inn_start find v(inn) at=100u
+  let hold_end = -1
+  meas tran hold_end when v(xdut.hold)=$&threshold fall=1 from=$&flip_start
   let arm = -1
-  if inp_start gt inn_start
-    meas tran arm when v(xdut.det_p)=$&threshold fall=1 from=$&flip_start
-  else
-    meas tran arm when v(xdut.det_n)=$&threshold fall=1 from=$&flip_start
+  if hold_end gt 0
+    if inp_start gt inn_start
+      meas tran level_at_end find v(xdut.det_p) at=$&hold_end
+      meas tran arm when v(xdut.det_p)=$&threshold fall=1 from=$&hold_end
+    else
+      meas tran level_at_end find v(xdut.det_n) at=$&hold_end
+      meas tran arm when v(xdut.det_n)=$&threshold fall=1 from=$&hold_end
+    end
+    if level_at_end lt threshold
+      let arm = hold_end
+    end
   end
   if arm gt 0
     let arm_us = 1e6 * (arm - flip_start)

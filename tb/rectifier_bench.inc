@@ -31,6 +31,12 @@ Cph phase 0 1p
 Rph phase 0 1g
 Bosc osc 0 v = v(clk_req) > {vdd/2} ? {vdd}*0.5*(1 - tanh(20*sin(6.283185e7*v(phase)*1e-6))) : 0
 Rosc osc osc_in 1k
+
+* Time-step pilot, tied to nothing of the block. With the clock requested it holds
+* ngspice's step near 0.1 ns, because over longer steps the kit's flops in the sequencer
+* take their clock edges wrongly (a count skipped or taken twice).
+Bpilot pilot 0 v = v(clk_req) > {vdd/2} ? sin(6.2832*6e8*time) : 0
+Cpilot pilot 0 1p
 xgate osc_in clk_req 0 0 vdd vdd clk sky130_fd_sc_hd__dlclkp_1
 
 * control pins

@@ -81,3 +81,9 @@ def test_single_flip_short_record_fails():
     result, figures = run_case("single_flip_truncated")
     assert result.returncode != 0
     assert "flips" not in figures
+
+
+def test_single_flip_comparator_low_when_hold_off_ends():
+    result, figures = run_case("single_flip_armed_early")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["arm_us"] == [pytest.approx(9, abs=0.01)]

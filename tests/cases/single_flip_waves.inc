@@ -1,6 +1,7 @@
 * one flip at 210 us with flat stretches, so every extreme is known: before the window
 * (150 us) LX and the common source stand far apart and must be ignored, and each
-* comparator falls at its own time after the flip (arm_p and arm_n, in us)
+* comparator dips during the flip, which the hold-off blanks, and falls for good at its
+* own time after it (arm_p and arm_n, in us)
 .param f=210u
 .param ta={f} tb={f + 1n} tc={f + 1.6u} td={f + 1.6u + 1n} te={f + 1.9u} tf={f + 1.9u + 1n}
 .param high={pol > 0 ? 1.2 : 0} low={pol > 0 ? 0 : 1.2}
@@ -22,9 +23,10 @@ vginn ginn 0 pwl(0 0 {ta} 0 {tb} 2.35 {tc} 2.35 {td} 0 1 0)
 von_lx on_lx 0 pwl(0 0 {ta} 0 {tb} 1.8 {pol > 0 ? f + 12u : f + 1.6u} 1.8 {pol > 0 ? f + 12.001u : f + 1.601u} 0)
 von_inn on_inn 0 pwl(0 0 {ta} 0 {tb} 1.8 {pol > 0 ? f + 1.6u : f + 12u} 1.8 {pol > 0 ? f + 1.601u : f + 12.001u} 0)
 vdet_p det_p 0 pwl(0 {pol > 0 ? 1.8 : 0} {f - 1u} {pol > 0 ? 1.8 : 0} {f - 0.999u} 1.8
-+ {f + arm_p} 1.8 {f + arm_p + 1n} 0)
++ {f + 1u} 1.8 {f + 1.001u} 0 {f + 2u} 0 {f + 2.001u} 1.8 {f + arm_p} 1.8 {f + arm_p + 1n} 0)
 vdet_n det_n 0 pwl(0 {pol > 0 ? 0 : 1.8} {f - 1u} {pol > 0 ? 0 : 1.8} {f - 0.999u} 1.8
-+ {f + arm_n} 1.8 {f + arm_n + 1n} 0)
++ {f + 1u} 1.8 {f + 1.001u} 0 {f + 2u} 0 {f + 2.001u} 1.8 {f + arm_n} 1.8 {f + arm_n + 1n} 0)
+vhold hold 0 pwl(0 0 {f - 0.5u} 0 {f - 0.499u} 1.8 {f + 9u} 1.8 {f + 9.001u} 0)
 xswitch switchnodes
 .ends
 xdut block
