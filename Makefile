@@ -5,7 +5,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists sequencer sequencer-bench test clean
+.PHONY: all netlists sequencer sequencer-bench en-low test clean
 
 all: netlists sequencer
 
@@ -41,3 +41,8 @@ test:
 
 clean:
 	rm -rf build
+
+# storage current with EN low, recorded with its run's log
+en-low:
+	@mkdir -p doc/records
+	signoff sim signoff/biasflip.toml en_low --corner tt_25C_1v80 --samples 0 | tee doc/records/en_low.txt

@@ -40,11 +40,32 @@ Junction clamps stall the transient
    and channels carry the current with well-behaved models. Their drop at 26 mA is judged with
    the off-tune codes.
 
-Clock edges lost at the default timestep control
-   With ngspice's default truncation-error tolerance (trtol 7), a transistor run of the
-   synthesised sequencer on a 10 MHz clock skipped a count at the end of the width, so the
-   switch stayed closed 4.6 us instead of 1.6 us. The whole-block benches set trtol to 1, which
-   gives the width of the logic bench.
+Sequencer flops wrong in the whole-block transient
+   In the first whole-block runs the synthesised sequencer skipped counts, counted on a
+   falling edge, lost a request or set one with no comparator edge, so one run held the switch
+   4.6 us instead of 1.6 us and another never closed it. The same netlist passes its Icarus
+   bench, and the outcome changed with the integration method and the largest step, which
+   points at the simulation rather than the logic. Saved runs showed the mechanism: while a
+   comparator creeps towards its decision ngspice takes steps of 1 us, the step that crosses
+   the decision is rejected, and the retry of about 16 ns starts Newton from the rejected
+   solution. A kit flop or latch holds its state on a few fF, so at 16 ns its capacitance barely
+   ties it to the last accepted point, and the retry keeps the later state: requests, the width
+   flops and both gates set before any clock edge. Tightening the truncation tolerances (chgtol
+   1e-16, trtol 1) gave the right flip at three times the run time; extracting the cells' layout
+   capacitance (a trial with the kit's layout run through Magic) did not help. What mends it:
+
+   * The time-step pilot of the whole-block benches, an isolated source, holds the step near
+     1 ns while either comparator's gain node is between its rails, so no step crosses a
+     decision, and near 50 ps while the clock is requested, where the flops count its edges.
+   * The bench oscillator's enable is a smooth function of CLK_REQ, so Newton sees a finite
+     slope there instead of a jump.
+   * Gear integration: with the trapezoidal rule the same runs still rang and flipped twice.
+   * In the sequencer, the crossing requests are reset latches set by an armed comparator's
+     level rather than flops clocked by the comparator, and a clock buffer gives the flops one
+     sharp edge.
+
+   With these, single_flip at typical gave the same flip (lag 35.2 us, ratio 0.6266 and 0.6268)
+   for both polarities at largest steps of 1 us and 200 ns.
 
 Second gate's flop at power-up
    The flop that holds the second gate is cleared only when the hold-off expires, so an

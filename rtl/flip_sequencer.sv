@@ -27,6 +27,8 @@ module flip_sequencer (
     logic       release_late;
     logic       late_next;
     logic       clock;
+    logic       det_p_edge, det_n_edge;
+    logic       take_p, take_n;
 
     // clock buffer
     // CLK arrives with 2 pF of pad and wire, so its edge is slow, and flops that switch at
@@ -64,20 +66,36 @@ module flip_sequencer (
     );
 
     // crossing requests
-    // No clock runs when a comparator rises, so its own edge raises CLK_REQ.
-    always_ff @(posedge DET_P or posedge clear) begin
-        if (clear)
-            req_p <= 1'b0;
-        else
-            req_p <= arm_p;
-    end
+    // No clock runs when a comparator rises, so its own level raises CLK_REQ. An armed
+    // comparator has been seen low, so its rise is the crossing. The requests are reset
+    // latches rather than flops clocked by the comparators, because a latch takes a slow
+    // comparator edge without a race between master and slave.
+    sky130_fd_sc_hd__clkbuf_1 det_p_buffer (
+        .A(DET_P),
+        .X(det_p_edge)
+    );
 
-    always_ff @(posedge DET_N or posedge clear) begin
-        if (clear)
-            req_n <= 1'b0;
-        else
-            req_n <= arm_n;
-    end
+    sky130_fd_sc_hd__clkbuf_1 det_n_buffer (
+        .A(DET_N),
+        .X(det_n_edge)
+    );
+
+    assign take_p = det_p_edge & arm_p;
+    assign take_n = det_n_edge & arm_n;
+
+    sky130_fd_sc_hd__dlrtp_1 req_p_latch (
+        .D(1'b1),
+        .GATE(take_p),
+        .RESET_B(~clear),
+        .Q(req_p)
+    );
+
+    sky130_fd_sc_hd__dlrtp_1 req_n_latch (
+        .D(1'b1),
+        .GATE(take_n),
+        .RESET_B(~clear),
+        .Q(req_n)
+    );
 
     // flip width
     always_ff @(posedge clock or posedge stop) begin

@@ -1,6 +1,6 @@
 bias-flip rectifier harvesting from the bench harvester
 .include build/xschem/biasflip_rectifier.spice
-.param t0=300u polarity=1 code=8
+.param t0=300u polarity=1 code=8 en=1
 .include tb/rectifier_bench.inc
 
 .save v(inp) v(inn) v(vdd) v(vstore) v(xdut.on_lx) v(xdut.on_inn) i(vist) i(vidd)

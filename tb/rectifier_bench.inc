@@ -25,17 +25,26 @@ Cdd vdd 0 1n
 Vidd vdd vdd_pin 0
 
 * chip oscillator, running only while CLK_REQ is high, with its phase counted from the
-* enable, and the kit clock gate standing for the oscillator's own enable
-Bph 0 phase i = v(clk_req) > {vdd/2} ? 1e-6 : -v(phase)*1e-3
+* enable, and the kit clock gate standing for the oscillator's own enable. The enable is a
+* smooth function of CLK_REQ, so that Newton's iterations see a finite slope there.
+.param ramp=30
+Bph 0 phase i = (0.5 + 0.5*tanh({ramp}*(v(clk_req) - {vdd/2})))*1e-6
++ - (0.5 - 0.5*tanh({ramp}*(v(clk_req) - {vdd/2})))*v(phase)*1e-3
 Cph phase 0 1p
 Rph phase 0 1g
-Bosc osc 0 v = v(clk_req) > {vdd/2} ? {vdd}*0.5*(1 - tanh(20*sin(6.283185e7*v(phase)*1e-6))) : 0
+Bosc osc 0 v = (0.5 + 0.5*tanh({ramp}*(v(clk_req) - {vdd/2})))
++ * {vdd}*0.5*(1 - tanh(20*sin(6.283185e7*v(phase)*1e-6)))
 Rosc osc osc_in 1k
 
-* Time-step pilot, tied to nothing of the block. With the clock requested it holds
-* ngspice's step near 0.1 ns, because over longer steps the kit's flops in the sequencer
-* take their clock edges wrongly (a count skipped or taken twice).
-Bpilot pilot 0 v = v(clk_req) > {vdd/2} ? sin(6.2832*6e8*time) : 0
+* Time-step pilot, tied to nothing of the block. A flop or latch of the kit holds its
+* state on a few fF, and when ngspice takes one long step across a comparator decision it
+* rejects the step and retries from the rejected solution, so the sequencer's latches and
+* flops start the shorter step in their later state, set before the clock ran. The pilot
+* keeps the step near 1 ns while either comparator's gain node is between the rails, and
+* near 50 ps while the clock is requested, where the flops count its edges.
+Bpilot pilot 0 v = v(clk_req) > {vdd/2} ? sin(6.2832e9*time) :
++ ((v(xdut.xdetp.c) > 0.02 && v(xdut.xdetp.c) < 1.78) || (v(xdut.xdetn.c) > 0.02 && v(xdut.xdetn.c) < 1.78)
++ ? sin(6.2832e7*time) : 0)
 Cpilot pilot 0 1p
 xgate osc_in clk_req 0 0 vdd vdd clk sky130_fd_sc_hd__dlclkp_1
 
@@ -48,7 +57,7 @@ Vcode1 code1_src 0 {vdd*code1}
 Rcode1 code1_src code1 1k
 Vcode0 code0_src 0 {vdd*code0}
 Rcode0 code0_src code0 1k
-Ven en_src 0 {vdd}
+Ven en_src 0 {vdd*en}
 Ren en_src en 1k
 Vrst rst_src 0 pwl(0 0 20u 0 20.005u {vdd})
 Rrst rst_src rst_n 1k

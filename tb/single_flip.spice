@@ -1,6 +1,6 @@
 bias-flip rectifier around one crossing
 .include build/xschem/biasflip_rectifier.spice
-.param t0=200u polarity=1 code=8
+.param t0=200u polarity=1 code=8 en=1
 .include tb/rectifier_bench.inc
 
 .save v(inp) v(inn) v(lx) v(vdd) v(xdut.on_lx) v(xdut.on_inn) v(xdut.det_p) v(xdut.det_n) v(xdut.hold)

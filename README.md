@@ -1,0 +1,65 @@
+# Bias-flip piezoelectric rectifier (SKY130)
+
+Hard IP for the vibration-harvesting input of a wireless sensor-node chip. A piezoelectric
+harvester (modelled as 40.715 uA at 225 Hz in parallel with CP = 12 nF and RP = 600 kOhm) drives a
+gate cross-coupled CMOS bridge into a 1.2 V storage node. At each zero crossing of the harvester
+current a comparator on the grounded leg of the bridge starts a flip: a bootstrapped switch closes
+CP onto an external 22 uH inductor for 8 + CODE cycles of a 10 MHz clock, so CP's voltage is
+reversed instead of being recharged by the source. The main figure is the power delivered into
+the storage node, at least 22 uW where a plain bridge gives about 13 uW.
+
+```
+            L 22 uH (external)
+   INP o---/\/\/\---o LX
+       |            |
+       |     +------+---------+  ON_LX, ON_INN  +-------------------+
+       |     | flip_switch    |<----------------|  flip_sequencer   |<-- CODE[3:0], EN, RST_N
+       |     | bootstrapped   |                 |  sky130_fd_sc_hd  |<-- CLK (gated 10 MHz)
+       |     | 2 x lvt NMOS   |     +---------+ |                   |--> CLK_REQ
+       |     | LX clamps      |     | holdoff |<--HOLD_CLR          |
+       |     +------+---------+     |         |---HOLD------------->|
+       |            |               +---------+ +-------------------+
+       |            |                               ^           ^
+   INN o------------+                         DET_P |           | DET_N
+       |                                   +-----------+   +-----------+
+  +----+-----------------+   INP --------->| comparator|   | comparator|<-------- INN
+  | bridge, INP and INN  |                 +-----+-----+   +-----+-----+
+  | clamps               |                       | IBIAS         | IBIAS
+  +----------+-----------+                 +-----+---------------+-----+
+             |                             | reference (beta multiplier)|
+          VSTORE                           +---------------------------+
+```
+
+| Block | Source | Contents |
+|---|---|---|
+| bridge | xschem/bridge.sch | cross-coupled bridge, n-well on VSTORE, MOS clamps on INP and INN |
+| flip_switch | xschem/flip_switch.sch | two nfet_01v8_lvt in an isolated p-well, bootstrap, floating drivers, LX clamps, snubber |
+| comparator | xschem/comparator.sch | PMOS-input comparator with hysteresis, used twice |
+| reference | xschem/reference.sch | beta multiplier with start-up, three outputs |
+| holdoff | xschem/holdoff.sch | clockless blanking after each flip |
+| flip_sequencer | rtl/flip_sequencer.sv | synthesised to sky130_fd_sc_hd and simulated as the kit's transistors |
+| top | xschem/biasflip_rectifier.sch | the block with the ports of the plan |
+
+## Results
+
+RESULTS_TABLE
+
+## Running
+
+Two commands cover daily work, from the repository root after `make all`:
+
+    signoff sim signoff/biasflip.toml harvest --corner tt_25C_1v80    # typical harvest bench
+    make test                                                         # the project's own tests
+
+`make test` runs the known-waveform tests of the benches' measurement code (tests/, pytest and
+ngspice). `make sequencer-bench` runs the self-checking sequencer bench in Icarus, and
+`make en-low` records the storage current with EN low in doc/records/en_low.txt.
+
+The project needs `signoff`, the sign-off tool installed on the build machines. `.ci/run` builds
+everything from source, runs `make test`, then `signoff run` on each configuration in signoff/,
+and prints signoff/pending. The last line of a signoff run is its verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending, which holds every row not met yet and every part of the specification not built
+yet.
+
+CI_TIME
