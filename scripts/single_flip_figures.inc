@@ -40,7 +40,8 @@ if flip_start gt 0
   end
 
 * the comparator that did not start the flip is armed once it is seen low after the
-* hold-off, normally when the recharge has died away
+* hold-off, normally when the recharge has died away; a record that ends before that
+* prints no arm_us and says so
   meas tran inp_start find v(inp) at=100u
   meas tran inn_start find v(inn) at=100u
   let hold_end = -1
@@ -48,14 +49,21 @@ if flip_start gt 0
   let arm = -1
   if hold_end gt 0
     if inp_start gt inn_start
-      meas tran level_at_end find v(xdut.det_p) at=$&hold_end
-      meas tran arm when v(xdut.det_p)=$&threshold fall=1 from=$&hold_end
+      let other = v(xdut.det_p)
     else
-      meas tran level_at_end find v(xdut.det_n) at=$&hold_end
-      meas tran arm when v(xdut.det_n)=$&threshold fall=1 from=$&hold_end
+      let other = v(xdut.det_n)
     end
+    let after_hold = time ge hold_end
+    let low_after = vecmax(after_hold * (other lt threshold))
+    meas tran level_at_end find other at=$&hold_end
     if level_at_end lt threshold
       let arm = hold_end
+    else
+      if low_after gt 0
+        meas tran arm when other=$&threshold fall=1 from=$&hold_end
+      else
+        echo "the other comparator is not seen low before the record ends"
+      end
     end
   end
   if arm gt 0

@@ -43,8 +43,8 @@ Rosc osc osc_in 1k
 * keeps the step near 1 ns while either comparator's gain node is between the rails, and
 * near 50 ps while the clock is requested, where the flops count its edges.
 Bpilot pilot 0 v = v(clk_req) > {vdd/2} ? sin(6.2832e9*time) :
-+ ((v(xdut.xdetp.c) > 0.02 && v(xdut.xdetp.c) < 1.78) || (v(xdut.xdetn.c) > 0.02 && v(xdut.xdetn.c) < 1.78)
-+ ? sin(6.2832e7*time) : 0)
++ ((v(xdut.xdetp.c) > 0.02 && v(xdut.xdetp.c) < {vdd - 0.02})
++ || (v(xdut.xdetn.c) > 0.02 && v(xdut.xdetn.c) < {vdd - 0.02}) ? sin(6.2832e7*time) : 0)
 Cpilot pilot 0 1p
 xgate osc_in clk_req 0 0 vdd vdd clk sky130_fd_sc_hd__dlclkp_1
 

@@ -87,3 +87,13 @@ def test_single_flip_comparator_low_when_hold_off_ends():
     result, figures = run_case("single_flip_armed_early")
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["arm_us"] == [pytest.approx(9, abs=0.01)]
+
+
+def test_single_flip_arming_after_record_prints_no_arm():
+    result, figures = run_case("single_flip_not_armed")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["flips"] == [1]
+    assert figures["flip_ratio"] == [pytest.approx(0.62, abs=0.002)]
+    assert "arm_us" not in figures
+    assert "failed" not in result.stdout
+    assert "not seen low before the record ends" in result.stdout
