@@ -55,8 +55,12 @@ Sequencer flops wrong in the whole-block transient
    capacitance (a trial with the kit's layout run through Magic) did not help. What mends it:
 
    * The time-step pilot of the whole-block benches, an isolated source, holds the step near
-     1 ns while either comparator's gain node is between its rails, so no step crosses a
-     decision, and near 50 ps while the clock is requested, where the flops count its edges.
+     50 ps while the clock is requested or DET_P, DET_N or HOLD is inside its switching band,
+     and near 1 ns while one of them or either comparator's gain node is anywhere between the
+     rails, so no step crosses a decision. A first pilot keyed on the gain nodes alone still
+     let a 2 ns step across DET_N's edge at ss_n40C_1v50 drop an arm and a request, and one
+     that held 50 ps over HOLD's whole swing ran four times longer, because the hold-off's
+     output sags for about 4 us before it snaps.
    * The bench oscillator's enable is a smooth function of CLK_REQ, so Newton sees a finite
      slope there instead of a jump.
    * Gear integration: with the trapezoidal rule the same runs still rang and flipped twice.
@@ -64,8 +68,10 @@ Sequencer flops wrong in the whole-block transient
      level rather than flops clocked by the comparator, and a clock buffer gives the flops one
      sharp edge.
 
-   With these, single_flip at typical gave the same flip (lag 35.2 us, ratio 0.6266 and 0.6268)
-   for both polarities at largest steps of 1 us and 200 ns.
+   With the first pilot, single_flip at typical gave the same flip (lag 35.2 us, ratio 0.6266
+   and 0.6268) for both polarities at largest steps of 1 us and 200 ns. With the final one,
+   both polarities at typical gave that flip again, and the first four mismatch samples at
+   ss_n40C_1v50 flipped once each with ratios of 0.627 to 0.628.
 
 Second gate's flop at power-up
    The flop that holds the second gate is cleared only when the hold-off expires, so an
