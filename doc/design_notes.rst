@@ -60,7 +60,10 @@ Sequencer flops wrong in the whole-block transient
      rails, so no step crosses a decision. A first pilot keyed on the gain nodes alone still
      let a 2 ns step across DET_N's edge at ss_n40C_1v50 drop an arm and a request, and one
      that held 50 ps over HOLD's whole swing ran four times longer, because the hold-off's
-     output sags for about 4 us before it snaps.
+     output sags for about 4 us before it snaps. The harvest bench at its first largest step of
+     2 us still jumped from a gain node 16 mV off its rail straight through the decision, so
+     the whole-block decks now keep their largest step at 200 ns, short of the microsecond or
+     more that a creeping gain node takes from the window's edge to its decision.
    * The bench oscillator's enable is a smooth function of CLK_REQ, so Newton sees a finite
      slope there instead of a jump.
    * Gear integration: with the trapezoidal rule the same runs still rang and flipped twice.

@@ -8,7 +8,7 @@ bias-flip rectifier with EN low, storage current
 .control
 set num_threads=1
 option method=gear
-tran 20n 9.25m 0 2u
+tran 20n 9.25m 0 200n
 
 * two harvester cycles from the first crossing; with no flip the bridge stays latched
 * and the storage feeds RP through it

@@ -11,7 +11,7 @@ set num_threads=1
 * CP couples INP and INN tightly while their common mode sits on a few pF of pads and
 * junctions, and the trapezoidal rule rings on that node at every step
 option method=gear
-tran 20n 9.25m 0 2u
+tran 20n 9.25m 0 200n
 .endc
 
 .include scripts/harvest_figures.inc

@@ -42,7 +42,9 @@ Rosc osc osc_in 1k
 * start the shorter step in their later state, set before their input moved. The pilot
 * keeps the step near 50 ps while the clock is requested or an input of the sequencer is
 * inside its switching band, and near 1 ns while such an input or either comparator's
-* gain node is anywhere between the rails, so that no step crosses a decision.
+* gain node is anywhere between the rails, so that no step crosses a decision. The decks
+* keep their largest step at 200 ns, so that a creeping gain node enters the window
+* before a step can carry it through the decision.
 .param lo=0.02 hi={vdd - 0.02} band_lo={0.2*vdd} band_hi={0.8*vdd}
 Bpilot pilot 0 v = (v(clk_req) > {lo}
 + || (v(xdut.det_p) > {band_lo} && v(xdut.det_p) < {band_hi})

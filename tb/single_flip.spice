@@ -12,7 +12,7 @@ set num_threads=1
 * CP couples INP and INN tightly while their common mode sits on a few pF of pads and
 * junctions, and the trapezoidal rule rings on that node at every step
 option method=gear
-tran 20n 500u 0 1u
+tran 20n 500u 0 200n
 .endc
 
 .include scripts/single_flip_figures.inc
