@@ -76,6 +76,14 @@ Sequencer flops wrong in the whole-block transient
    both polarities at typical gave that flip again, and the first four mismatch samples at
    ss_n40C_1v50 flipped once each with ratios of 0.627 to 0.628.
 
+Spurious flip at the arming edge
+   The harvest bench at ff_85C_1v95 flipped correctly at the first crossing, then flipped again
+   236 us later, mid-cycle, and missed the next crossing. The comparator that was being armed
+   fell slowly as its leg crept below the trip point. Its raw output set the arming latch
+   through a NOR gate while the buffer feeding the request gate still read it high, so the
+   arm and the request came together. Arming now reads the same buffered output as the
+   request, so a comparator can only be armed while its request gate sees it low.
+
 Second gate's flop at power-up
    The flop that holds the second gate is cleared only when the hold-off expires, so an
    operating point can leave it set, which closes one device at the start of a run and lets the
