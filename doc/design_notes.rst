@@ -76,13 +76,16 @@ Sequencer flops wrong in the whole-block transient
    both polarities at typical gave that flip again, and the first four mismatch samples at
    ss_n40C_1v50 flipped once each with ratios of 0.627 to 0.628.
 
-Spurious flip at the arming edge
-   The harvest bench at ff_85C_1v95 flipped correctly at the first crossing, then flipped again
-   236 us later, mid-cycle, and missed the next crossing. The comparator that was being armed
-   fell slowly as its leg crept below the trip point. Its raw output set the arming latch
-   through a NOR gate while the buffer feeding the request gate still read it high, so the
-   arm and the request came together. Arming now reads the same buffered output as the
-   request, so a comparator can only be armed while its request gate sees it low.
+Spurious flip at the arming edge (open)
+   The harvest bench at ff_85C_1v95 flips correctly at the first crossing, then flips again
+   236 us later, mid-cycle, and misses the next crossing, so the power there is -7.3 uW. The
+   comparator that is being armed falls in about 20 ns once its leg has crept to about -3 mV.
+   Its raw output sets the arming latch through a NOR gate, while the request gate reads the
+   same output through a clock buffer, so for one buffer delay the new arm meets a request
+   input that still reads high, and the request latch is set. A first fix, arming from the
+   buffered output, gave five flips in the typical harvest (21.3 uW) and seven at
+   ff_85C_1v95, so the extra flip has a second cause that is not yet found, and the sequencer
+   was returned to the raw arming. The rows at ff_85C_1v95 stand in the pending list.
 
 Second gate's flop at power-up
    The flop that holds the second gate is cleared only when the hold-off expires, so an

@@ -46,12 +46,10 @@ module flip_sequencer (
     // Yosys turns an inferred reset latch into a plain latch with logic on D, which can
     // drop an arm as DET rises. The kit reset latch is placed instead, with D tied high,
     // so an arm holds through its own DET edge. Set needs CLK_REQ low and clear needs busy
-    // or stop, so the two are never active together. Arming reads the same buffered DET as
-    // the request, because a slow falling DET read at two thresholds armed a comparator
-    // while its request gate still saw it high.
+    // or stop, so the two are never active together.
     assign clear = busy | stop;
-    assign set_p = ~det_p_edge & ~CLK_REQ & ~HOLD & ~stop;
-    assign set_n = ~det_n_edge & ~CLK_REQ & ~HOLD & ~stop;
+    assign set_p = ~DET_P & ~CLK_REQ & ~HOLD & ~stop;
+    assign set_n = ~DET_N & ~CLK_REQ & ~HOLD & ~stop;
 
     sky130_fd_sc_hd__dlrtp_1 arm_p_latch (
         .D(1'b1),
