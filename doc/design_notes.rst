@@ -76,16 +76,21 @@ Sequencer flops wrong in the whole-block transient
    both polarities at typical gave that flip again, and the first four mismatch samples at
    ss_n40C_1v50 flipped once each with ratios of 0.627 to 0.628.
 
-Spurious flip at the arming edge (open)
+Spurious flips at the arming edge
    The harvest bench at ff_85C_1v95 flips correctly at the first crossing, then flips again
    236 us later, mid-cycle, and misses the next crossing, so the power there is -7.3 uW. The
    comparator that is being armed falls in about 20 ns once its leg has crept to about -3 mV.
-   Its raw output sets the arming latch through a NOR gate, while the request gate reads the
-   same output through a clock buffer, so for one buffer delay the new arm meets a request
-   input that still reads high, and the request latch is set. A first fix, arming from the
-   buffered output, gave five flips in the typical harvest (21.3 uW) and seven at
-   ff_85C_1v95, so the extra flip has a second cause that is not yet found, and the sequencer
-   was returned to the raw arming. The rows at ff_85C_1v95 stand in the pending list.
+   A race between the arming NOR, which reads DET_P directly, and the request gate, which
+   reads it through a buffer, was suspected first, and arming from the buffered output was
+   tried. That gave five flips in the typical harvest (21.3 uW) and seven at ff_85C_1v95, so
+   the sequencer was returned to the raw arming. Saved runs of both cases then showed the
+   same simulation fault as above, not a logic race. In the typical case DET_N fell from 1.75
+   to 1.25 V in one 8 ns step that began above the pilot's switching band, and the next step of
+   3.5 ns set a request latch with its gate low. At ff_85C_1v95 one 3.5 ns step, taken while
+   DET_P was still at 1.64 V (above the band at 1.95 V), set the arm, the request gate and the
+   request together. The same kind of step gave two or three flips in 3 of the first 28
+   mismatch samples of single_flip. The pilot now holds 50 ps over the whole swing of DET_P and
+   DET_N, with the raw arming kept.
 
 Second gate's flop at power-up
    The flop that holds the second gate is cleared only when the hold-off expires, so an

@@ -40,18 +40,17 @@ Rosc osc osc_in 1k
 * state on a few fF, and when ngspice takes one long step across a logic event it rejects
 * the step and retries from the rejected solution, so the sequencer's latches and flops
 * start the shorter step in their later state, set before their input moved. The pilot
-* keeps the step near 50 ps while the clock is requested or an input of the sequencer is
-* inside its switching band, and near 1 ns while such an input or either comparator's
-* gain node is anywhere between the rails, so that no step crosses a decision. The decks
+* keeps the step near 50 ps while the clock is requested, while DET_P or DET_N is anywhere
+* between the rails, and while HOLD is inside its switching band, and near 1 ns while HOLD
+* sags towards its snap or either comparator's gain node is between its rails, so that no
+* step crosses a decision. The decks
 * keep their largest step at 200 ns, so that a creeping gain node enters the window
 * before a step can carry it through the decision.
 .param lo=0.02 hi={vdd - 0.02} band_lo={0.2*vdd} band_hi={0.8*vdd}
 Bpilot pilot 0 v = (v(clk_req) > {lo}
-+ || (v(xdut.det_p) > {band_lo} && v(xdut.det_p) < {band_hi})
-+ || (v(xdut.det_n) > {band_lo} && v(xdut.det_n) < {band_hi})
++ || (v(xdut.det_p) > {lo} && v(xdut.det_p) < {hi}) || (v(xdut.det_n) > {lo} && v(xdut.det_n) < {hi})
 + || (v(xdut.hold) > {band_lo} && v(xdut.hold) < {band_hi})) ? sin(6.2832e9*time) :
-+ ((v(xdut.det_p) > {lo} && v(xdut.det_p) < {hi}) || (v(xdut.det_n) > {lo} && v(xdut.det_n) < {hi})
-+ || (v(xdut.hold) > {lo} && v(xdut.hold) < {hi})
++ ((v(xdut.hold) > {lo} && v(xdut.hold) < {hi})
 + || (v(xdut.xdetp.c) > {lo} && v(xdut.xdetp.c) < {hi}) || (v(xdut.xdetn.c) > {lo} && v(xdut.xdetn.c) < {hi}))
 + ? sin(6.2832e7*time) : 0
 Cpilot pilot 0 1p

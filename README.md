@@ -38,7 +38,7 @@ the storage node, at least 22 uW where a plain bridge gives about 13 uW.
 | reference | xschem/reference.sch | beta multiplier with start-up, three outputs |
 | holdoff | xschem/holdoff.sch | clockless blanking after each flip |
 | flip_sequencer | rtl/flip_sequencer.sv | synthesised to sky130_fd_sc_hd and simulated as the kit's transistors |
-| top | xschem/biasflip_rectifier.sch | the block with the ports of the plan |
+| top | xschem/biasflip_rectifier.sch | the whole rectifier with its pins |
 
 ## Results
 
