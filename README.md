@@ -42,7 +42,24 @@ the storage node, at least 22 uW where a plain bridge gives about 13 uW.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic of every block (no layout is drawn yet), made by
+the CI run of `.ci/run` on a clean clone on 2026-12-23 (`signoff run signoff/biasflip.toml`),
+except where a row names another run. Limits are the specification's.
+
+| Row | Figure by corner | Unit | Netlist |
+|---|---|---|---|
+RESULTS_ROWS
+
+The harvest bench flips at every crossing of its window, starting with INP high, so the
+crossings alternate between flips started by DET_N and by DET_P:
+
+PER_CROSSING
+
+With EN low (`make en-low`, doc/records/en_low.txt, schematic, tt_25C_1v80) no flip
+happens, the bridge stays latched, and the storage feeds RP: its current is -1.16 uA
+(-1.39 uW) over the same two cycles, with CP swinging to +-1.30 V.
+
+Rows not met and parts not built yet are listed in signoff/pending, which CI prints.
 
 ## Running
 
