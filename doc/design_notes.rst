@@ -98,14 +98,15 @@ Missed crossing at ff_85C_1v95 (open)
    latched for that half cycle and the power over the window is 6.25 uW. No saved run of
    that crossing has been made yet.
 
-Two mismatch samples fail at ss_n40C_1v50 (open)
+Mismatch samples that fail at ss_n40C_1v50 (open)
    In the single_flip mismatch run at ss_n40C_1v50 with polarity 1, sample 7 flips three
    times, the first 167 us before the crossing, just after the hold-off that follows reset,
    and its crossing's flip does not reverse CP (ratio -0.65). Sample 3 starts its flip 32.8 us
    after the crossing as it should, but CP keeps its voltage (ratio -1.00) and LX never falls
    below 1.1 V, so the switch did not conduct. Both runs repeat exactly with the final pilot,
    which points at the circuit under mismatch rather than the time step, but no saved run
-   has been made yet. Both rows stand in the pending list.
+   has been made yet. Sample 7 with polarity -1 also fails (two flips, ratio -1.00). Both rows
+   stand in the pending list.
 
 Second gate's flop at power-up
    The flop that holds the second gate is cleared only when the hold-off expires, so an

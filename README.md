@@ -53,7 +53,12 @@ RESULTS_ROWS
 The harvest bench flips at every crossing of its window, starting with INP high, so the
 crossings alternate between flips started by DET_N and by DET_P:
 
-PER_CROSSING
+| Crossing | Started by | tt_25C_1v80 ratio | lag (us) | ss_n40C_1v50 ratio | lag (us) | ff_85C_1v95 ratio | lag (us) |
+|---|---|---|---|---|---|---|---|
+| 0.30 ms | DET_N | 0.6268 | 34.57 | 0.6283 | 53.52 | 0.6141 | -25.65 |
+| 2.52 ms | DET_P | 0.6266 | 34.56 | 0.6274 | 53.58 | 0.6142 | -31.59 |
+| 4.74 ms | DET_N | 0.6268 | 34.55 | 0.6283 | 53.52 | no flip | no flip |
+| 6.97 ms | DET_P | 0.6266 | 34.55 | 0.6274 | 53.58 | 0.6142 | -31.59 |
 
 With EN low (`make en-low`, doc/records/en_low.txt, schematic, tt_25C_1v80) no flip
 happens, the bridge stays latched, and the storage feeds RP: its current is -1.16 uA
