@@ -48,7 +48,18 @@ except where a row names another run. Limits are the specification's.
 
 | Row | Figure by corner | Unit | Netlist |
 |---|---|---|---|
-RESULTS_ROWS
+| power_typical (at least 22) | tt_25C_1v80: 25.63, met | uW | schematic |
+| power (at least 22, every corner) | tt_25C_1v80: 25.63; ss_n40C_1v50: 25.63; ff_85C_1v95: 6.25 from the harvest log, no value judged (crossing at 4.74 ms missed), pending | uW | schematic |
+| power_stretch (at least 26) | tt_25C_1v80: 25.63, missed (stretch) | uW | schematic |
+| flip_ratio (at least 0.55) | tt_25C_1v80: 0.6266 to 0.6268; ss_n40C_1v50: 0.6274 to 0.6284; ff_85C_1v95: 0.6141 to 0.6142 at three crossings, no value judged, pending | | schematic |
+| flip_lag (-100 to 100) | tt_25C_1v80: 34.55 to 34.57; ss_n40C_1v50: 53.52 to 53.58; ff_85C_1v95: -31.59 to -25.65 at three crossings, no value judged, pending | us | schematic |
+| supply_current (at most 3) | tt_25C_1v80: 0.652, met | uA | schematic |
+| mismatch_flips (exactly 1) | ss_n40C_1v50, 80 runs: 1 in 78, 2 and 3 in two, pending | | schematic |
+| mismatch_ratio (at least 0.45) | ss_n40C_1v50, 80 runs: 0.62 to 0.63 in 77, down to -1.00 in three, pending | | schematic |
+| offset_sigma (at most 3) | tt_25C_1v80, 40 samples: 1.07, met on the schematic (the row asks for extracted) | mV | schematic |
+| switch_resistance (at most 12) | ss_n40C_1v50, terminals at 0.1, 0.6 and 1.3 V, both directions: 8.36 to 8.45, met | Ohm | schematic |
+| reference_startup (at most 500) | 0 at every corner, met | us | schematic |
+| sequencer rows (widths, codes, order, request, blanking, crossings, extra flips, reset) | 0 errors, 16 codes checked, met | | RTL with the kit's cell models in Icarus |
 
 The harvest bench flips at every crossing of its window, starting with INP high, so the
 crossings alternate between flips started by DET_N and by DET_P:
@@ -84,4 +95,7 @@ and prints signoff/pending. The last line of a signoff run is its verdict, and o
 signoff/pending, which holds every row not met yet and every part of the specification not built
 yet.
 
-CI_TIME
+`.ci/run` took 3048 s (51 min) on this machine (8 cores) for the run quoted above. That run
+ended in SIGNOFF FAIL because the ff_85C_1v95 harvest and the three mismatch samples were not
+yet in signoff/pending, and they were added after it. The harvest benches take 18 to 23
+minutes each and the 80 mismatch runs of single_flip about 4 minutes each.
