@@ -71,6 +71,12 @@ crossings alternate between flips started by DET_N and by DET_P:
 | 4.74 ms | DET_N | 0.6268 | 34.55 | 0.6283 | 53.52 | no flip | no flip |
 | 6.97 ms | DET_P | 0.6266 | 34.55 | 0.6274 | 53.58 | 0.6142 | -31.59 |
 
+At typical, single_flip flips once at each polarity, with ratios of 0.6268 (polarity 1) and
+0.6266 (polarity -1), and the comparator that did not start the flip is armed 223.8 and
+224.0 us after it (arm_us). These figures are from `signoff sim signoff/biasflip.toml
+single_flip --corner tt_25C_1v80 --samples 0 --at polarity=1,-1` on 2026-12-23, schematic,
+made one pilot revision before the CI run.
+
 With EN low (`make en-low`, doc/records/en_low.txt, schematic, tt_25C_1v80) no flip
 happens, the bridge stays latched, and the storage feeds RP: its current is -1.16 uA
 (-1.39 uW) over the same two cycles, with CP swinging to +-1.30 V.
