@@ -72,9 +72,11 @@ Sequencer flops wrong in the whole-block transient
      sharp edge.
 
    With the first pilot, single_flip at typical gave the same flip (lag 35.2 us, ratio 0.6266
-   and 0.6268) for both polarities at largest steps of 1 us and 200 ns. With the final one,
-   both polarities at typical gave that flip again, and the first four mismatch samples at
-   ss_n40C_1v50 flipped once each with ratios of 0.627 to 0.628.
+   and 0.6268) for both polarities at largest steps of 1 us and 200 ns. With the pilot that
+   also covered the inputs' switching band, both polarities at typical gave that flip again,
+   and the first four mismatch samples at ss_n40C_1v50 flipped once each with ratios of 0.627
+   to 0.628. The CI run with the final pilot still has three failing mismatch samples, listed
+   below.
 
 Spurious flips at the arming edge
    The harvest bench at ff_85C_1v95 flips correctly at the first crossing, then flips again

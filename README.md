@@ -75,11 +75,13 @@ At typical, single_flip flips once at each polarity, with ratios of 0.6268 (pola
 0.6266 (polarity -1), and the comparator that did not start the flip is armed 223.8 and
 224.0 us after it (arm_us). These figures are from `signoff sim signoff/biasflip.toml
 single_flip --corner tt_25C_1v80 --samples 0 --at polarity=1,-1` on 2026-12-23, schematic,
-made one pilot revision before the CI run.
+made before the last two bench revisions (the 200 ns largest step and the pilot over the
+whole swing of DET_P and DET_N), so they are not the CI run's.
 
 With EN low (`make en-low`, doc/records/en_low.txt, schematic, tt_25C_1v80) no flip
 happens, the bridge stays latched, and the storage feeds RP: its current is -1.16 uA
-(-1.39 uW) over the same two cycles, with CP swinging to +-1.30 V.
+(-1.39 uW) over the same two cycles, with CP swinging to +-1.30 V. That record was made
+one bench revision before the CI run (before the pilot covered the whole comparator swing).
 
 Rows not met and parts not built yet are listed in signoff/pending, which CI prints.
 
