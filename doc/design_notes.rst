@@ -100,15 +100,20 @@ Missed crossing at ff_85C_1v95 (open)
    latched for that half cycle and the power over the window is 6.25 uW. No saved run of
    that crossing has been made yet.
 
-Mismatch samples that fail at ss_n40C_1v50 (open)
-   In the single_flip mismatch run at ss_n40C_1v50 with polarity 1, sample 7 flips three
-   times, the first 167 us before the crossing, just after the hold-off that follows reset,
-   and its crossing's flip does not reverse CP (ratio -0.65). Sample 3 starts its flip 32.8 us
-   after the crossing as it should, but CP keeps its voltage (ratio -1.00) and LX never falls
-   below 1.1 V, so the switch did not conduct. Both runs repeat exactly with the final pilot,
-   which points at the circuit under mismatch rather than the time step, but no saved run
-   has been made yet. Sample 7 with polarity -1 also fails (two flips, ratio -1.00). Both rows
-   stand in the pending list.
+Mismatch samples that failed at ss_n40C_1v50
+   In the single_flip mismatch run at ss_n40C_1v50, polarity 1 sample 7 flipped three times
+   (the first 167 us before the crossing), sample 3 flipped once but did not reverse CP (ratio
+   -1.00, LX never below 1.1 V), and polarity -1 sample 7 flipped twice. Saved runs of all
+   three showed one cause. About 12 us after reset, while HOLD was still sagging towards its
+   snap with no clock running, the second gate's flop (sample 7) or the early flop (sample 3)
+   set in a 1.6 ns step that followed a 106 ns one. That was the moment HOLD crossed into the
+   pilot's window, and the pilot switched on at once as a 20 MHz sine, a step that ngspice
+   rejected and retried from the rejected solution, as in the entry above. In sample 3 the early
+   flop then held ON_INN on for 200 us, the bootstrap ran down to 0.82 V through the gate's
+   hold-down resistor, and the real flip at 232.8 us found no gate drive. The pilot's amplitude
+   now follows each window through a 20 mV ramp, so it grows with the step already short.
+   With that pilot the three samples flip once with ratios of 0.628 (polarity 1, samples 3 and
+   7) and 0.627 (polarity -1, sample 7).
 
 Second gate's flop at power-up
    The flop that holds the second gate is cleared only when the hold-off expires, so an
