@@ -22,7 +22,7 @@ set first_sd_track 0.6
 set first_gate_track 1.2
 set row_gap 1.4
 set ring_margin 0.8
-set spine_pitch 1.2
+set spine_pitch 1.0
 
 # rows from the bottom up: each island is {W gate_type S/D_nets {L gate_net ...}}
 # the cross-quad puts each series stack of the load mirror on a diagonal
@@ -46,9 +46,9 @@ set rows {
     }}
     {p {
         {8 pfetlvt {IBIAS VDD tail VDD} {16 IBIAS 16 IBIAS 16 IBIAS}}
+        {4 pfetlvt {VDD c} {16 IBIAS}}
     }}
     {p {
-        {4 pfetlvt {c VDD} {16 IBIAS}}
         {0.65 pfetlvt {VDD inject_mid inject} {20 IBIAS 20 IBIAS}}
     }}
 }
@@ -105,7 +105,8 @@ set group_top($previous_kind) $y_cursor
 # devices
 set sd_terminals {}
 set gate_terminals {}
-set x_right 0.0
+set x_right(n) 0.0
+set x_right(p) 0.0
 foreach row $rows y $base index [lsearch -all $rows *] {
     lassign $row kind islands
     set diff [expr {$kind eq "p" ? "pdiff" : "ndiff"}]
@@ -145,12 +146,13 @@ foreach row $rows y $base index [lsearch -all $rows *] {
         set x [expr {$x + $length + $island_gap}]
     }
     set x [expr {$x - $island_gap}]
-    if {$x > $x_right} {set x_right $x}
+    if {$x > $x_right($kind)} {set x_right($kind) $x}
 }
 
 # tap rings: n-taps in the well on VDD, p-taps on VSS
 set ring_left [expr {-$ring_margin - 0.5}]
-set ring_right [expr {$x_right + $ring_margin}]
+set ring_right(n) [expr {$x_right(n) + $ring_margin}]
+set ring_right(p) [expr {$x_right(p) + $ring_margin}]
 proc ring {x0 y0 x1 y1 tap contact} {
     rect $tap $x0 $y0 $x1 [expr {$y0 + 0.5}]
     rect $tap $x0 [expr {$y1 - 0.5}] $x1 $y1
@@ -184,15 +186,15 @@ set ring_bottom(n) [expr {$group_bottom(n) - $ring_margin - 0.5}]
 set ring_top(n) [expr {$group_top(n) + $ring_margin + 0.5}]
 set ring_bottom(p) [expr {$group_bottom(p) - $ring_margin - 0.5}]
 set ring_top(p) [expr {$group_top(p) + $ring_margin + 0.5}]
-ring $ring_left $ring_bottom(n) [expr {$ring_right + 0.5}] $ring_top(n) psd psc
-ring $ring_left $ring_bottom(p) [expr {$ring_right + 0.5}] $ring_top(p) nsd nsc
+ring $ring_left $ring_bottom(n) [expr {$ring_right(n) + 0.5}] $ring_top(n) psd psc
+ring $ring_left $ring_bottom(p) [expr {$ring_right(p) + 0.5}] $ring_top(p) nsd nsc
 # n-tap bars between the p rows keep every p-diffusion within the latch-up distance of a tap
 foreach bar_y $tap_bars {
-    rect nsd $ring_left [expr {$bar_y - 0.25}] [expr {$ring_right + 0.5}] [expr {$bar_y + 0.25}]
-    rect nsc [expr {$ring_left + 0.6}] [expr {$bar_y - 0.085}] [expr {$ring_right - 0.1}] [expr {$bar_y + 0.085}]
-    rect li $ring_left [expr {$bar_y - 0.085}] [expr {$ring_right + 0.5}] [expr {$bar_y + 0.085}]
+    rect nsd $ring_left [expr {$bar_y - 0.25}] [expr {$ring_right(p) + 0.5}] [expr {$bar_y + 0.25}]
+    rect nsc [expr {$ring_left + 0.6}] [expr {$bar_y - 0.085}] [expr {$ring_right(p) - 0.1}] [expr {$bar_y + 0.085}]
+    rect li $ring_left [expr {$bar_y - 0.085}] [expr {$ring_right(p) + 0.5}] [expr {$bar_y + 0.085}]
 }
-rect nwell [expr {$ring_left - 0.2}] [expr {$ring_bottom(p) - 0.2}] [expr {$ring_right + 0.7}] [expr {$ring_top(p) + 0.2}]
+rect nwell [expr {$ring_left - 0.2}] [expr {$ring_bottom(p) - 0.2}] [expr {$ring_right(p) + 0.7}] [expr {$ring_top(p) + 0.2}]
 
 # tracks: S/D nets above each row, gate nets below, each net one metal2 track
 set tracks {}
@@ -209,7 +211,7 @@ foreach info $row_info y $base index [lsearch -all $row_info *] {
             place [expr {$xc - 0.13}] [expr {$track_y - 0.13}] [expr {$xc + 0.13}] [expr {$track_y + 0.13}]
             sky130::via1_draw
         }
-        lappend tracks [list $net $kind $track_y [tcl::mathfunc::min {*}$xs]]
+        lappend tracks [list $net $kind $track_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
     foreach net $gate_nets rank [lsearch -all $gate_nets *] {
         set track_y [expr {$y - $first_gate_track - $rank * $track_pitch}]
@@ -222,25 +224,35 @@ foreach info $row_info y $base index [lsearch -all $row_info *] {
             place [expr {$xg - 0.13}] [expr {$track_y - 0.13}] [expr {$xg + 0.13}] [expr {$track_y + 0.13}]
             sky130::via1_draw
         }
-        lappend tracks [list $net $kind $track_y [tcl::mathfunc::min {*}$xs]]
+        lappend tracks [list $net $kind $track_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
 }
 
-# spines: one metal3 line per net to the right of the rings
-set spine_nets {VDD VSS IBIAS IN OUT tail a b c inject a_mid b_mid}
-set spine_x0 [expr {$ring_right + 0.5 + 1.5}]
+# spines: one metal3 line per net, right of the n-tap ring and over the p group
+set spine_nets {VSS IBIAS IN OUT tail a b c inject a_mid b_mid}
+set spine_x0 [expr {$ring_right(n) + 0.5 + 1.0}]
+foreach track $tracks {
+    lassign $track net kind track_y x_min x_max
+    if {$net ne "VDD"} continue
+    rect m2 [expr {$x_min - 0.3}] [expr {$track_y - $track_half}] [expr {$ring_right(p) + 0.45}] [expr {$track_y + $track_half}]
+    place [expr {$ring_right(p) + 0.12}] [expr {$track_y - 0.13}] [expr {$ring_right(p) + 0.38}] [expr {$track_y + 0.13}]
+    sky130::via1_draw
+}
 foreach net $spine_nets rank [lsearch -all $spine_nets *] {
     set spine_x [expr {$spine_x0 + $rank * $spine_pitch}]
     set ys {}
     foreach track $tracks {
-        lassign $track track_net kind track_y x_min
+        lassign $track track_net kind track_y x_min x_max
         if {$track_net ne $net} continue
         lappend ys $track_y
-        rect m2 [expr {$x_min - 0.3}] [expr {$track_y - $track_half}] [expr {$spine_x + 0.3}] [expr {$track_y + $track_half}]
+        set x_low [tcl::mathfunc::min $x_min $spine_x]
+        set x_high [tcl::mathfunc::max $x_max $spine_x]
+        if {$net eq "VSS" && $kind eq "n"} {set x_high [tcl::mathfunc::max $x_high [expr {$ring_right(n) + 0.25}]]}
+        rect m2 [expr {$x_low - 0.3}] [expr {$track_y - $track_half}] [expr {$x_high + 0.3}] [expr {$track_y + $track_half}]
         place [expr {$spine_x - 0.14}] [expr {$track_y - 0.14}] [expr {$spine_x + 0.14}] [expr {$track_y + 0.14}]
         sky130::via2_draw
-        if {$net eq "VDD" && $kind eq "p" || $net eq "VSS" && $kind eq "n"} {
-            place [expr {$ring_right + 0.12}] [expr {$track_y - 0.13}] [expr {$ring_right + 0.38}] [expr {$track_y + 0.13}]
+        if {$net eq "VSS" && $kind eq "n"} {
+            place [expr {$ring_right(n) + 0.12}] [expr {$track_y - 0.13}] [expr {$ring_right(n) + 0.38}] [expr {$track_y + 0.13}]
             sky130::via1_draw
         }
     }
@@ -250,14 +262,16 @@ foreach net $spine_nets rank [lsearch -all $spine_nets *] {
     }
 }
 
-# ports on the spines
-set port_order {IN OUT IBIAS VDD VSS}
-foreach net $port_order number {1 2 3 4 5} {
+# ports: VDD on the n-tap ring, the others on their spines
+foreach net {IN OUT IBIAS VSS} number {1 2 3 5} {
     lassign $spine($net) spine_x y_low y_high
     rect m3 [expr {$spine_x - 0.3}] [expr {$y_high - 0.3}] [expr {$spine_x + 0.3}] [expr {$y_high + 0.3}]
     label $net c m3
     port make $number
 }
+place [expr {$ring_right(p) + 0.05}] [expr {$ring_top(p) - 2.0}] [expr {$ring_right(p) + 0.45}] [expr {$ring_top(p) - 1.0}]
+label VDD c m1
+port make 4
 
 # internal labels help when probing the extracted netlist
 foreach net {tail a b c inject a_mid b_mid} {
