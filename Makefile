@@ -1,13 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists sequencer sequencer-bench en-low test clean
+.PHONY: all netlists sequencer layout layout-png sequencer-bench en-low test clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
 
@@ -17,6 +18,20 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o ../build/xschem -N $*.spice $*.sch
 	@test -s $@
+
+layout: build/layout/comparator.gds
+
+# magic writes the .mag and the .gds side by side in build/layout
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+	  > build/layout/$*.log 2>&1 < /dev/null || { tail -n 30 build/layout/$*.log; exit 1; }
+	@test -s $@
+
+layout-png: doc/comparator_layout.png
+
+doc/comparator_layout.png: build/layout/comparator.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 sequencer: build/rtl/flip_sequencer.spice
 
