@@ -53,12 +53,19 @@ set rows {
     }}
 }
 
-proc unique {items} {
+# b is the high-impedance input of the gain stage whose output is c, so b is
+# kept next to the row and c far from it: every fF between them is multiplied
+# by that gain and slows the comparator
+set track_order {b VSS a tail a_mid b_mid IBIAS VDD IN inject OUT c}
+
+proc ordered {items} {
     set out {}
     foreach item $items {
         if {[lsearch -exact $out $item] < 0} {lappend out $item}
     }
-    return $out
+    return [lsort -command {apply {{x y} {
+        expr {[lsearch -exact $::track_order $x] - [lsearch -exact $::track_order $y]}
+    }}} $out]
 }
 
 # nets and heights of each row
@@ -74,7 +81,7 @@ foreach row $rows {
         foreach {l net} $gates {lappend gate_nets $net}
         if {$w > $height} {set height $w}
     }
-    lappend row_info [list $kind [unique $sd_nets] [unique $gate_nets] $height]
+    lappend row_info [list $kind [ordered $sd_nets] [ordered $gate_nets] $height]
 }
 
 # vertical placement, with a tap ring between the n and p groups
@@ -229,7 +236,7 @@ foreach info $row_info y $base index [lsearch -all $row_info *] {
 }
 
 # spines: one metal3 line per net, right of the n-tap ring and over the p group
-set spine_nets {VSS IBIAS IN OUT tail a b c inject a_mid b_mid}
+set spine_nets {b VSS a tail a_mid b_mid IBIAS IN inject OUT c}
 set spine_x0 [expr {$ring_right(n) + 0.5 + 1.0}]
 foreach track $tracks {
     lassign $track net kind track_y x_min x_max
