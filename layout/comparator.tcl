@@ -1,7 +1,9 @@
 drc off
 snap internal
-random seed 1
 load comparator
+
+# repeatable GDS
+random seed 1
 
 # coordinates in um, on the 5 nm grid
 proc place {x0 y0 x1 y1} {
@@ -53,9 +55,9 @@ set rows {
     }}
 }
 
-# b is the high-impedance input of the gain stage whose output is c, so b is
-# kept next to the row and c far from it: every fF between them is multiplied
-# by that gain and slows the comparator
+# b is the high-impedance input of the second stage and c its output, so b is
+# kept next to its rows and c far from it. Any capacitance between the two is
+# multiplied by the stage's gain and slows the decision.
 set track_order {b VSS a tail a_mid b_mid IBIAS VDD IN inject OUT c}
 
 proc ordered {items} {
@@ -195,6 +197,7 @@ set ring_bottom(p) [expr {$group_bottom(p) - $ring_margin - 0.5}]
 set ring_top(p) [expr {$group_top(p) + $ring_margin + 0.5}]
 ring $ring_left $ring_bottom(n) [expr {$ring_right(n) + 0.5}] $ring_top(n) psd psc
 ring $ring_left $ring_bottom(p) [expr {$ring_right(p) + 0.5}] $ring_top(p) nsd nsc
+
 # n-tap bars between the p rows keep every p-diffusion within the latch-up distance of a tap
 foreach bar_y $tap_bars {
     rect nsd $ring_left [expr {$bar_y - 0.25}] [expr {$ring_right(p) + 0.5}] [expr {$bar_y + 0.25}]
@@ -287,13 +290,13 @@ foreach net {tail a b c inject a_mid b_mid} {
     label $net c m3
 }
 
-select top cell
 file mkdir build/layout
 cd build/layout
 save comparator
 gds write comparator
 cd ../..
 
+# magic's own check, for the log
 drc on
 drc style drc(full)
 drc check
