@@ -239,8 +239,18 @@ foreach info $row_info y $base index [lsearch -all $row_info *] {
 }
 
 # spines: one metal3 line per net, right of the n-tap ring and over the p group
-set spine_nets {b VSS a tail a_mid b_mid IBIAS IN inject OUT c}
+set spine_nets {VSS a tail a_mid b_mid IBIAS IN inject OUT c}
 set spine_x0 [expr {$ring_right(n) + 0.5 + 1.0}]
+foreach net $spine_nets rank [lsearch -all $spine_nets *] {
+    set spine_at($net) [expr {$spine_x0 + $rank * $spine_pitch}]
+}
+
+# b's spine runs beside the second-stage device rather than in the spine field, to keep the gain node short
+foreach terminal $gate_terminals {
+    lassign $terminal row net xg yb
+    if {$net eq "b"} {set spine_at(b) [expr {$xg + 1.0}]}
+}
+lappend spine_nets b
 foreach track $tracks {
     lassign $track net kind track_y x_min x_max
     if {$net ne "VDD"} continue
@@ -248,8 +258,8 @@ foreach track $tracks {
     place [expr {$ring_right(p) + 0.12}] [expr {$track_y - 0.13}] [expr {$ring_right(p) + 0.38}] [expr {$track_y + 0.13}]
     sky130::via1_draw
 }
-foreach net $spine_nets rank [lsearch -all $spine_nets *] {
-    set spine_x [expr {$spine_x0 + $rank * $spine_pitch}]
+foreach net $spine_nets {
+    set spine_x $spine_at($net)
     set ys {}
     foreach track $tracks {
         lassign $track track_net kind track_y x_min x_max
