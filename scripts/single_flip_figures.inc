@@ -87,8 +87,8 @@ echo "inp_min_v = $&inp_min"
 echo "inp_max_v = $&inp_max"
 echo "inn_min_v = $&inn_min"
 echo "inn_max_v = $&inn_max"
-let cs = v(xdut.xswitch.cs)
-let boot = v(xdut.xswitch.boot)
+let cs = v(xdut.sw_cs)
+let boot = v(xdut.sw_boot)
 let cs_min = vecmin(cs + outside)
 let cs_max = vecmax(cs - outside)
 let boot_max = vecmax(boot - outside)

@@ -4,7 +4,7 @@ bias-flip rectifier around one crossing
 .include tb/rectifier_bench.inc
 
 .save v(inp) v(inn) v(lx) v(vdd) v(xdut.on_lx) v(xdut.on_inn) v(xdut.det_p) v(xdut.det_n) v(xdut.hold)
-+ v(xdut.xswitch.cs) v(xdut.xswitch.boot) v(xdut.xswitch.glx) v(xdut.xswitch.ginn)
++ v(xdut.sw_cs) v(xdut.sw_boot) v(xdut.xswitch.glx) v(xdut.xswitch.ginn)
 
 .control
 set num_threads=1

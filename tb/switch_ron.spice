@@ -1,4 +1,5 @@
 flip switch on-resistance from its own bootstrap, drive timing, idle current and leakage
+.include build/xschem/flip_switch_wells.spice
 
 * supplies, ramped from 0 V so every node starts at 0 V
 vsup vdd_src 0 pwl(0 0 1u {vdd})
@@ -67,18 +68,19 @@ ilx 0 lx pwl(0 0
 + 145.3u 0 145.32u -25m 146.92u -25m 146.94u 0
 + 170.3u 0 170.32u 5m 171.5u 5m 171.52u 0)
 
-xdut lx inn on_lx on_inn vdd_pin vstore 0 flip_switch
+xdut lx inn on_lx on_inn vdd_pin vstore 0 cs boot flip_switch
+xwells boot cs vstore 0 flip_switch_wells
 
-.save v(vdd) v(lx) v(inn) v(on_lx) v(on_inn) v(xdut.cs) v(xdut.boot) v(xdut.glx) v(xdut.ginn)
+.save v(vdd) v(lx) v(inn) v(on_lx) v(on_inn) v(cs) v(boot) v(xdut.glx) v(xdut.ginn)
 + i(vinn) i(vidd) i(vlxm)
 
 .control
 set num_threads=1
 tran 1n 235u 0 5n
 
-let vgs_lx = v(xdut.glx) - v(xdut.cs)
-let vgs_inn = v(xdut.ginn) - v(xdut.cs)
-let vboot = v(xdut.boot) - v(xdut.cs)
+let vgs_lx = v(xdut.glx) - v(cs)
+let vgs_inn = v(xdut.ginn) - v(cs)
+let vboot = v(boot) - v(cs)
 meas tran vdd_level find v(vdd) at=19u
 let on_half = vdd_level / 2
 

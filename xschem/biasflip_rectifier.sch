@@ -33,6 +33,14 @@ C {lab_pin.sym} 590 -440 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 590 -400 0 1 {name=l10 lab=VSTORE}
 C {lab_pin.sym} 590 -360 0 1 {name=l11 lab=VSS}
 T {bootstrapped back-to-back lvt switch, LX clamps and snubber} 410 -570 0 0 0.2 0.2 {}
+C {lab_pin.sym} 590 -320 0 1 {name=l66 lab=SW_CS}
+C {lab_pin.sym} 590 -280 0 1 {name=l67 lab=SW_BOOT}
+C {flip_switch_wells.sym} 800 -400 0 0 {name=xswitch_wells}
+C {lab_pin.sym} 710 -420 0 0 {name=l68 lab=SW_BOOT}
+C {lab_pin.sym} 710 -380 0 0 {name=l69 lab=SW_CS}
+C {lab_pin.sym} 890 -420 0 1 {name=l70 lab=VSTORE}
+C {lab_pin.sym} 890 -380 0 1 {name=l71 lab=VSS}
+T {well junctions of the switch's deep n-wells} 710 -500 0 0 0.2 0.2 {}
 C {comparator.sym} 0 0 0 0 {name=xdetp}
 C {lab_pin.sym} -90 -40 0 0 {name=l12 lab=INP}
 C {lab_pin.sym} 90 -40 0 1 {name=l13 lab=DET_P}

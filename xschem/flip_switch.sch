@@ -11,8 +11,11 @@ C {ipin.sym} -600 -280 0 0 {name=p4 lab=ON_INN}
 C {iopin.sym} -600 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=VSTORE}
 C {iopin.sym} -600 -160 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -600 -120 0 0 {name=p8 lab=CS}
+C {iopin.sym} -600 -80 0 0 {name=p9 lab=BOOT}
 T {bootstrapped switch: two lvt nfets with common source CS in an isolated p-well, gates driven from the floating BOOT/CS supply} -600 -560 0 0 0.3 0.3 {}
 T {deep n-well and its n-well ring on BOOT, so the p-well junction (CS to BOOT) stays reverse biased} -600 -520 0 0 0.25 0.25 {}
+T {CS and BOOT are ports because the junctions of both deep n-wells are in flip_switch_wells, beside this cell: the layout extracts no well diodes} -600 -490 0 0 0.25 0.25 {}
 T {switch} 0 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MLX L=0.18 W=240 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -42,18 +45,10 @@ C {lab_pin.sym} 20 270 0 1 {name=l10 lab=CS}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=CS}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=CS}
 T {5000 um2 of gate, about 42 pF, over 40 times the inversion charge of both switch gates} 110 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CBOOT2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CBOOT2 model=cap_mim_m3_1 W=25 L=24.5 MF=8 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 1 {name=l13 lab=BOOT}
 C {lab_pin.sym} 0 530 0 1 {name=l14 lab=CS}
-T {MIM over CBOOT, 10 pF more in the same area} 110 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 700 0 0 {name=DPW model=model__parasitic__diode_pw2dn area=100 perim=300 spiceprefix=X}
-C {lab_pin.sym} 0 670 0 1 {name=l15 lab=BOOT}
-C {lab_pin.sym} 0 730 0 1 {name=l16 lab=CS}
-T {p-well to deep n-well: full 75 x 75 um perimeter but only 100 um2 of area. Larger pw2dn instances stall ngspice, and this junction only adds to CBOOT} 110 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 900 0 0 {name=DDN model=model__parasitic__diode_ps2dn area=6400 perim=320 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 1 {name=l17 lab=BOOT}
-C {lab_pin.sym} 0 930 0 1 {name=l18 lab=VSS}
-T {deep n-well, 80 x 80 um, to the substrate. Its charge comes out of CBOOT when CS rises} 110 890 0 0 0.2 0.2 {}
+T {MIM over CBOOT, 10 pF more in the same area. Eight 25 x 24.5 units, 4900 um2 as one 70 x 70} 110 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1100 0 0 {name=MPD L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -563,10 +558,6 @@ C {lab_pin.sym} 20 2170 0 1 {name=l242 lab=LX}
 C {lab_pin.sym} 20 2230 0 1 {name=l243 lab=VSTORE}
 C {lab_pin.sym} 20 2200 0 1 {name=l244 lab=LX}
 T {clamp to VSTORE, 26 mA within 0.8 V. Diode connected, in its own isolated p-well on LX} 110 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 2400 0 0 {name=DCLS model=model__parasitic__diode_ps2dn area=900 perim=120 spiceprefix=X}
-C {lab_pin.sym} 0 2370 0 1 {name=l245 lab=VSTORE}
-C {lab_pin.sym} 0 2430 0 1 {name=l246 lab=VSS}
-T {MCLH deep n-well to substrate. Its p-well to deep n-well junction, on LX and in parallel with MCLH, is left out: the kit's pw2dn model stalls ngspice in forward bias} 110 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=MCLL L=0.18 W=300 nf=30 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -581,11 +572,11 @@ C {lab_pin.sym} 0 2790 0 1 {name=l251 lab=LX}
 C {lab_pin.sym} 0 2850 0 1 {name=l252 lab=snub}
 C {lab_pin.sym} -20 2820 0 0 {name=l253 lab=VSS}
 T {2 kOhm, about sqrt(L / C_LX)} 110 2810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3020 0 0 {name=CSN1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3020 0 0 {name=CSN1 model=cap_mim_m3_1 W=25 L=24.5 MF=8 spiceprefix=X}
 C {lab_pin.sym} 0 2990 0 1 {name=l254 lab=snub}
 C {lab_pin.sym} 0 3050 0 1 {name=l255 lab=VSS}
 T {20 pF in all, about four times LX's own 5 pF with pad and inductor. LX settles within 0.1 V of INP in 70 ns} 110 3010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3220 0 0 {name=CSN2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3220 0 0 {name=CSN2 model=cap_mim_m3_1 W=25 L=24.5 MF=8 spiceprefix=X}
 C {lab_pin.sym} 0 3190 0 1 {name=l256 lab=snub}
 C {lab_pin.sym} 0 3250 0 1 {name=l257 lab=VSS}
-T {second half of the snubber capacitance} 110 3210 0 0 0.2 0.2 {}
+T {second half of the snubber capacitance. Each half is eight 25 x 24.5 units, 4900 um2} 110 3210 0 0 0.2 0.2 {}

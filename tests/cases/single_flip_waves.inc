@@ -13,8 +13,6 @@ vinn inn 0 pwl(0 {low} {ta} {low} {tb} 0.6 {tc} 0.6 {td} {endn} 1 {endn})
 vlx lx 0 pwl(0 1.6 149u 1.6 149.001u 1.2 {ta} 1.2 {tb} 0.5 {tc} 0.5 {td} -0.45 {te} -0.45 {tf} 0 1 0)
 
 .subckt switchnodes
-vcs cs 0 pwl(0 -1 149u -1 149.001u 0 {ta} 0 {tb} 0.55 {tc} 0.55 {td} -0.1 {te} -0.1 {tf} 0 1 0)
-vboot boot 0 pwl(0 1.8 {ta} 1.8 {tb} 2.35 {tc} 2.35 {td} 1.7 1 1.7)
 vglx glx 0 pwl(0 0 {ta} 0 {tb} 2.35 {tc} 2.35 {td} 0 1 0)
 vginn ginn 0 pwl(0 0 {ta} 0 {tb} 2.35 {tc} 2.35 {td} 0 1 0)
 .ends
@@ -27,6 +25,8 @@ vdet_p det_p 0 pwl(0 {pol > 0 ? 1.8 : 0} {f - 1u} {pol > 0 ? 1.8 : 0} {f - 0.999
 vdet_n det_n 0 pwl(0 {pol > 0 ? 0 : 1.8} {f - 1u} {pol > 0 ? 0 : 1.8} {f - 0.999u} 1.8
 + {f + 1u} 1.8 {f + 1.001u} 0 {f + 2u} 0 {f + 2.001u} 1.8 {f + arm_n} 1.8 {f + arm_n + 1n} 0)
 vhold hold 0 pwl(0 0 {f - 0.5u} 0 {f - 0.499u} 1.8 {f + 9u} 1.8 {f + 9.001u} 0)
+vcs sw_cs 0 pwl(0 -1 149u -1 149.001u 0 {ta} 0 {tb} 0.55 {tc} 0.55 {td} -0.1 {te} -0.1 {tf} 0 1 0)
+vboot sw_boot 0 pwl(0 1.8 {ta} 1.8 {tb} 2.35 {tc} 2.35 {td} 1.7 1 1.7)
 xswitch switchnodes
 .ends
 xdut block
