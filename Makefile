@@ -1,11 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists sequencer sequencer-bench en-low test clean
+.PHONY: all netlists sequencer sequencer-bench en-low test clean layout layout-png
 
 all: netlists sequencer
 
@@ -19,6 +21,21 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 sequencer: build/rtl/flip_sequencer.spice
+
+layout: build/layout/flip_switch.gds
+
+# the script writes flip_switch.mag and .gds in build/layout
+build/layout/flip_switch.gds: layout/flip_switch.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/flip_switch.tcl > build/layout/flip_switch.log 2>&1 < /dev/null || \
+	  { tail -n 30 build/layout/flip_switch.log; exit 1; }
+	@test -s $@ || { tail -n 30 build/layout/flip_switch.log; exit 1; }
+
+layout-png: doc/flip_switch_layout.png
+
+doc/flip_switch_layout.png: build/layout/flip_switch.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/flip_switch.gds $@
 
 build/rtl/flip_sequencer.v: rtl/flip_sequencer.sv scripts/synth_sequencer.tcl
 	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl > build/synth_sequencer.log 2>&1 || \
