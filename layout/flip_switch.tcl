@@ -370,52 +370,76 @@ row $region_e BOOT
 set e_end $cursor
 rail nsd nsc $e_start [expr {$e_end - 0.6}]
 
-# switch fingers: LX, CS, INN, CS strips in turn, so both devices share each CS strip
-set sw_sd 0.5
-set sw_pitch [expr {$sw_l + $sw_sd}]
+# switch fingers: LX, CS, INN, CS strips in turn, so both devices share each CS strip.
+# LX and INN strips are wide enough for two columns of contacts and vias, which
+# halves the contact resistance in the loop
+set sw_sd_cs 0.5
+set sw_sd_term 0.62
 set sw_gates [expr {2 * $sw_nf}]
-lassign [fingers nmoslvt $sw_x0 $sw_y0 $sw_w $sw_l $sw_gates $sw_sd] sw_strips sw_gx
-set sw_x1 [expr {$sw_x0 + $sw_gates * $sw_l + ($sw_gates + 1) * $sw_sd}]
+set x $sw_x0
+set sw_strips {}
+set sw_gx {}
+for {set j 0} {$j <= $sw_gates} {incr j} {
+    set sd [expr {$j % 2 == 0 ? $sw_sd_term : $sw_sd_cs}]
+    lappend sw_strips [expr {$x + $sd / 2.0}]
+    set x [expr {$x + $sd}]
+    if {$j < $sw_gates} {
+        lappend sw_gx $x
+        set x [expr {$x + $sw_l}]
+    }
+}
+set sw_x1 $x
+rect ndiff $sw_x0 $sw_y0 $sw_x1 $sw_y1
+set i 0
 foreach gx $sw_gx {
-    set i [expr {round(($gx - $sw_x0 - $sw_sd) / $sw_pitch)}]
+    rect poly $gx [expr {$sw_y0 - 0.13}] [expr {$gx + $sw_l}] [expr {$sw_y1 + 0.13}]
+    rect nmoslvt $gx $sw_y0 [expr {$gx + $sw_l}] $sw_y1
     if {$i % 4 == 0 || $i % 4 == 3} {
         rect poly $gx $sw_y1 [expr {$gx + $sw_l}] [expr {$sw_y1 + 0.6}]
     } else {
         rect poly $gx [expr {$sw_y0 - 0.6}] [expr {$gx + $sw_l}] $sw_y0
     }
+    incr i
 }
+set j 0
 foreach cx $sw_strips {
-    set j [expr {round(($cx - $sw_x0 - $sw_sd / 2.0) / $sw_pitch)}]
-    set a [expr {$cx - $sw_pitch + $sw_sd / 2.0}]
-    set b [expr {$cx + $sw_pitch - $sw_sd / 2.0}]
-    switch [expr {$j % 4}] {
-        0 {
-            # gate pair around an LX strip joined above it
-            rect poly $a [expr {$sw_y1 + 0.2}] $b [expr {$sw_y1 + 0.6}]
-            gate_contact $cx [expr {$sw_y1 + 0.4}]
-            via1_at $cx [expr {$sw_y1 + 0.4}]
-            rect via1 [expr {$cx - 0.13}] [expr {$sw_y0 + 0.1}] [expr {$cx + 0.13}] [expr {$sw_y1 - 0.1}]
-            rect m2 [expr {$cx - 0.185}] $sw_y0 [expr {$cx + 0.185}] $sw_y1
-            rect via2 [expr {$cx - 0.14}] [expr {$sw_y0 + 0.55}] [expr {$cx + 0.14}] [expr {$sw_y1 - 0.15}]
-            rect m3 [expr {$cx - 0.45}] [expr {$sw_y0 + 0.5}] [expr {$cx + 0.45}] $sw_y1
-            rect via3 [expr {$cx - 0.3}] [expr {$sw_y0 + 0.55}] [expr {$cx + 0.3}] [expr {$sw_y1 - 0.15}]
-            rect m4 [expr {$cx - 0.45}] [expr {$sw_y0 + 0.5}] [expr {$cx + 0.45}] $sw_y1
-        }
-        2 {
-            rect poly $a [expr {$sw_y0 - 0.6}] $b [expr {$sw_y0 - 0.2}]
-            gate_contact $cx [expr {$sw_y0 - 0.4}]
-            via1_at $cx [expr {$sw_y0 - 0.4}]
-            rect via1 [expr {$cx - 0.13}] [expr {$sw_y0 + 0.1}] [expr {$cx + 0.13}] [expr {$sw_y1 - 0.1}]
-            rect m2 [expr {$cx - 0.185}] $sw_y0 [expr {$cx + 0.185}] $sw_y1
-            rect via2 [expr {$cx - 0.14}] [expr {$sw_y0 + 0.15}] [expr {$cx + 0.14}] [expr {$sw_y1 - 0.55}]
-            rect m3 [expr {$cx - 0.45}] $sw_y0 [expr {$cx + 0.45}] [expr {$sw_y1 - 0.5}]
-            rect via3 [expr {$cx - 0.3}] [expr {$sw_y0 + 0.15}] [expr {$cx + 0.3}] [expr {$sw_y1 - 0.55}]
-            rect m4 [expr {$cx - 0.45}] $sw_y0 [expr {$cx + 0.45}] [expr {$sw_y1 - 0.5}]
-        }
-        default {
-            rect m1 [expr {$cx - 0.16}] $sw_y1 [expr {$cx + 0.16}] [expr {$sw_y1 + 1.8}]
-        }
+    if {$j % 2 == 1} {
+        rect li [expr {$cx - 0.085}] [expr {$sw_y0 - 0.02}] [expr {$cx + 0.085}] [expr {$sw_y1 + 0.02}]
+        rect ndiffc [expr {$cx - 0.085}] [expr {$sw_y0 + 0.06}] [expr {$cx + 0.085}] [expr {$sw_y1 - 0.06}]
+        rect m1 [expr {$cx - 0.16}] $sw_y0 [expr {$cx + 0.16}] [expr {$sw_y1 + 1.8}]
+        rect mcon [expr {$cx - 0.085}] [expr {$sw_y0 + 0.06}] [expr {$cx + 0.085}] [expr {$sw_y1 - 0.06}]
+        incr j
+        continue
     }
+    set a [expr {$cx - $sw_sd_term / 2.0 - $sw_l}]
+    set b [expr {$cx + $sw_sd_term / 2.0 + $sw_l}]
+    rect li [expr {$cx - 0.275}] [expr {$sw_y0 - 0.02}] [expr {$cx + 0.275}] [expr {$sw_y1 + 0.02}]
+    rect ndiffc [expr {$cx - 0.255}] [expr {$sw_y0 + 0.06}] [expr {$cx + 0.255}] [expr {$sw_y1 - 0.06}]
+    rect m1 [expr {$cx - 0.32}] $sw_y0 [expr {$cx + 0.32}] $sw_y1
+    rect mcon [expr {$cx - 0.265}] [expr {$sw_y0 + 0.06}] [expr {$cx + 0.265}] [expr {$sw_y1 - 0.06}]
+    rect via1 [expr {$cx - 0.29}] [expr {$sw_y0 + 0.1}] [expr {$cx + 0.29}] [expr {$sw_y1 - 0.1}]
+    rect m2 [expr {$cx - 0.385}] $sw_y0 [expr {$cx + 0.385}] $sw_y1
+    if {$j % 4 == 0} {
+        # gate pair around an LX strip joined above it
+        rect poly $a [expr {$sw_y1 + 0.2}] $b [expr {$sw_y1 + 0.6}]
+        gate_contact $cx [expr {$sw_y1 + 0.4}]
+        via1_at $cx [expr {$sw_y1 + 0.4}]
+        set f0 [expr {$sw_y0 + 0.5}]
+        set f1 $sw_y1
+    } else {
+        rect poly $a [expr {$sw_y0 - 0.6}] $b [expr {$sw_y0 - 0.2}]
+        gate_contact $cx [expr {$sw_y0 - 0.4}]
+        via1_at $cx [expr {$sw_y0 - 0.4}]
+        set f0 $sw_y0
+        set f1 [expr {$sw_y1 - 0.5}]
+    }
+    set v0 [expr {max($f0, $sw_y0) + 0.15}]
+    set v1 [expr {min($f1, $sw_y1) - 0.15}]
+    rect via2 [expr {$cx - 0.34}] $v0 [expr {$cx + 0.34}] $v1
+    rect m3 [expr {$cx - 0.5}] $f0 [expr {$cx + 0.5}] $f1
+    rect via3 [expr {$cx - 0.36}] $v0 [expr {$cx + 0.36}] $v1
+    rect m4 [expr {$cx - 0.5}] $f0 [expr {$cx + 0.5}] $f1
+    incr j
 }
 
 # gate bars, CS bar with the p-well tap, and the wide LX and INN buses
