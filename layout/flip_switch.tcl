@@ -13,7 +13,7 @@ set mim_l 24.5
 set mim_boot_m 8
 set mim_snub_m 16
 set rh_l 4000.0
-set rh_seg 50.0
+set rh_seg 66.67
 set rsn_l 8.8
 set clh_w 10.0
 set clh_l 0.15
@@ -510,7 +510,7 @@ foreach y [list [expr {$mim_y2 - 17.0}] [expr {$mim_y2 - 13.0}]] {
 set rh_nx [expr {round($rh_l / $rh_seg)}]
 set rh_x [expr {$cb_x1 + 4.5}]
 set rh_inn [generated sky130_fd_pr__res_high_po_0p35 RH_INN $rh_x $cb_y0 l $rh_seg nx $rh_nx snake 1 guard 0]
-set rh_lx [generated sky130_fd_pr__res_high_po_0p35 RH_LX [expr {$rh_x + 2.0}] [expr {$cb_y0 + 53.0}] l $rh_seg nx $rh_nx snake 1 guard 0]
+set rh_lx [generated sky130_fd_pr__res_high_po_0p35 RH_LX [expr {$rh_x + 2.0}] [expr {$cb_y0 + $rh_seg + 3.0}] l $rh_seg nx $rh_nx snake 1 guard 0]
 proc rh_pad {net x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y + 0.2}] [expr {$x + 0.085}] [expr {$y + 1.96}]
     rect m1 [expr {$x - 0.16}] [expr {$y + 0.14}] [expr {$x + 0.16}] [expr {$y + 2.02}]
