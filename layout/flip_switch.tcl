@@ -1,5 +1,3 @@
-# flip_switch drawn in Magic, run from the project's root (make layout)
-
 # device sizes, as in xschem/flip_switch.sch
 set sw_w 10.0
 set sw_l 0.18
@@ -91,8 +89,11 @@ set region_f {
     {MCH mvpmos 4 0.5 1 {VDD BOOT} chg_n}
     {MQP mvpmos 1 0.5 1 {chg_n BOOT} chg_en}
 }
+# the latch nodes are pulled up by weak pfets, so their tracks are kept away from
+# each other by quiet tracks and empty ones (-)
 set tracks {ON_LX ON_INN lx_n lx_on inn_n inn_on any_on any_mid rel rel_n pd_a pd_b pd
-    chg chg_b chg_en chg_n lx_set lx_rst inn_set inn_rst lx_drv inn_drv GLX GINN CS BOOT VDD VSS}
+    chg chg_b chg_en chg_n - lx_set - inn_set - CS - lx_rst - inn_rst - BOOT lx_drv - inn_drv
+    VSS GLX - GINN VDD}
 
 # diffusion, contact and gate types of each kind
 array set kinds {
@@ -326,8 +327,12 @@ set sw_y0 200.0
 set sw_y1 [expr {$sw_y0 + $sw_w}]
 set rail_y [expr {$sw_y1 + 3.0}]
 set row_y [expr {$rail_y + 1.4}]
-set row_top [expr {$row_y + 4.6}]
-set track_y0 [expr {$row_y + 8.6}]
+set row_w 0
+foreach device [concat $region_a $region_b $region_c $region_d $region_dmv $region_e $region_f] {
+    set row_w [expr {max($row_w, [lindex $device 2])}]
+}
+set row_top [expr {$row_y + $row_w + 0.6}]
+set track_y0 [expr {$row_top + 4.0}]
 
 # VDD domain rows
 set cursor 2.0
@@ -370,9 +375,9 @@ row $region_e BOOT
 set e_end $cursor
 rail nsd nsc $e_start [expr {$e_end - 0.6}]
 
-# switch fingers: LX, CS, INN, CS strips in turn, so both devices share each CS strip.
-# LX and INN strips are wide enough for two columns of contacts and vias, which
-# halves the contact resistance in the loop
+# switch fingers in the order LX, CS, INN, CS, so both devices share each CS strip.
+# Two columns of contacts and vias on the LX and INN strips halve the contact
+# resistance in the loop
 set sw_sd_cs 0.5
 set sw_sd_term 0.62
 set sw_gates [expr {2 * $sw_nf}]
