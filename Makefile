@@ -9,7 +9,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
 .PHONY: all netlists sequencer sequencer-bench en-low test clean layout layout-png
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
 

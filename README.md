@@ -33,7 +33,7 @@ the storage node, at least 22 uW where a plain bridge gives about 13 uW.
 | Block | Source | Contents |
 |---|---|---|
 | bridge | xschem/bridge.sch | cross-coupled bridge, n-well on VSTORE, MOS clamps on INP and INN |
-| flip_switch | xschem/flip_switch.sch | two nfet_01v8_lvt in an isolated p-well, bootstrap, floating drivers, LX clamps, snubber |
+| flip_switch | xschem/flip_switch.sch, layout/flip_switch.tcl | two nfet_01v8_lvt in an isolated p-well, bootstrap, floating drivers, LX clamps, snubber. Its well junctions are in xschem/flip_switch_wells.sch |
 | comparator | xschem/comparator.sch | PMOS-input comparator with hysteresis, used twice |
 | reference | xschem/reference.sch | beta multiplier with start-up, three outputs |
 | holdoff | xschem/holdoff.sch | clockless blanking after each flip |
@@ -95,6 +95,9 @@ Two commands cover daily work, from the repository root after `make all`:
 `make test` runs the known-waveform tests of the benches' measurement code (tests/, pytest and
 ngspice). `make sequencer-bench` runs the self-checking sequencer bench in Icarus, and
 `make en-low` records the storage current with EN low in doc/records/en_low.txt.
+`make layout` draws flip_switch in Magic (build/layout/flip_switch.gds, part of `make all`), and
+`make layout-png` redraws doc/flip_switch_layout.png from it. `signoff run signoff/flip_path.toml`
+judges the drawn cell on its own.
 
 The project needs `signoff`, the sign-off tool installed on the build machines. `.ci/run` builds
 everything from source, runs `make test`, then `signoff run` on each configuration in signoff/,
