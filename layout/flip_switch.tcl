@@ -20,7 +20,7 @@ set cll_w 10.0
 set cll_l 0.18
 set cll_nf 30
 
-# row devices: name kind w l nf {strip nets} gate
+# row devices: name, kind, finger width, length, fingers, strip nets, gate
 set region_a {
     {MI1N_LX nmos 0.5 0.15 1 {lx_n VSS} ON_LX}
     {MI2N_LX nmos 1 0.15 1 {lx_on VSS} lx_n}
@@ -110,11 +110,6 @@ proc grid {v} { return [expr {round($v * 200.0)}] }
 proc rect {layer x1 y1 x2 y2} {
     box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     paint $layer
-}
-
-proc wipe {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    erase $layer
 }
 
 proc tag {name layer x1 y1 x2 y2 {port 0}} {
@@ -248,43 +243,41 @@ proc rail {tap tapc x1 x2} {
     rect mcon [expr {$x1 + 0.2}] [expr {$y + 0.165}] [expr {$x2 - 0.2}] [expr {$y + 0.335}]
 }
 
-# deep n-well with its n-well ring and n-tap, metal1 on the given sides
+# deep n-well with its n-well ring, 0.5 outside and 1.6 inside its edge, and n-tap
+# with metal1 on the given sides
 proc dnw_ring {x1 y1 x2 y2 sides} {
     rect dnwell $x1 $y1 $x2 $y2
-    set o 0.5
-    set i 1.6
-    foreach {a1 b1 a2 b2 side} [list \
-        [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y1 + $i}] bottom \
-        [expr {$x1 - $o}] [expr {$y2 - $i}] [expr {$x2 + $o}] [expr {$y2 + $o}] top \
-        [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x1 + $i}] [expr {$y2 + $o}] left \
-        [expr {$x2 - $i}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y2 + $o}] right] {
-        rect nwell $a1 $b1 $a2 $b2
-    }
     set t1 [expr {$x1 + 0.05}]
     set t2 [expr {$x2 - 0.05}]
     set u1 [expr {$y1 + 0.05}]
     set u2 [expr {$y2 - 0.05}]
-    foreach {a1 b1 a2 b2 side} [list \
-        $t1 $u1 $t2 [expr {$u1 + 0.6}] bottom \
-        $t1 [expr {$u2 - 0.6}] $t2 $u2 top \
-        $t1 $u1 [expr {$t1 + 0.6}] $u2 left \
-        [expr {$t2 - 0.6}] $u1 $t2 $u2 right] {
-        rect nsd $a1 $b1 $a2 $b2
-        rect li $a1 $b1 $a2 $b2
-    }
-    foreach {a1 b1 a2 b2 side} [list \
-        $t1 $u1 $t2 [expr {$u1 + 0.6}] bottom \
-        $t1 [expr {$u2 - 0.6}] $t2 $u2 top \
-        $t1 $u1 [expr {$t1 + 0.6}] $u2 left \
-        [expr {$t2 - 0.6}] $u1 $t2 $u2 right] {
-        set c1 [expr {$a1 + 0.215}]
-        set d1 [expr {$b1 + 0.215}]
-        set c2 [expr {$a2 - 0.215}]
-        set d2 [expr {$b2 - 0.215}]
-        rect nsc $c1 $d1 $c2 $d2
+    foreach side {bottom top left right} {
+        switch $side {
+            bottom {
+                rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y1 + 1.6}]
+                set tap [list $t1 $u1 $t2 [expr {$u1 + 0.6}]]
+            }
+            top {
+                rect nwell [expr {$x1 - 0.5}] [expr {$y2 - 1.6}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+                set tap [list $t1 [expr {$u2 - 0.6}] $t2 $u2]
+            }
+            left {
+                rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x1 + 1.6}] [expr {$y2 + 0.5}]
+                set tap [list $t1 $u1 [expr {$t1 + 0.6}] $u2]
+            }
+            right {
+                rect nwell [expr {$x2 - 1.6}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+                set tap [list [expr {$t2 - 0.6}] $u1 $t2 $u2]
+            }
+        }
+        lassign $tap a1 b1 a2 b2
+        set cut [list [expr {$a1 + 0.215}] [expr {$b1 + 0.215}] [expr {$a2 - 0.215}] [expr {$b2 - 0.215}]]
+        rect nsd {*}$tap
+        rect li {*}$tap
+        rect nsc {*}$cut
         if {$side in $sides} {
-            rect m1 $a1 $b1 $a2 $b2
-            rect mcon $c1 $d1 $c2 $d2
+            rect m1 {*}$tap
+            rect mcon {*}$cut
         }
     }
 }
@@ -320,7 +313,7 @@ proc generated {device name x y args} {
 
 cellname rename (UNNAMED) flip_switch
 load flip_switch
-snap internal
+units internal
 
 # vertical plan
 set sw_y0 200.0
