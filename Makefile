@@ -1,7 +1,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
@@ -19,18 +20,19 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  -o ../build/xschem -N $*.spice $*.sch
 	@test -s $@
 
-layout: build/layout/comparator.gds
+layout: build/layout/comparator.gds build/layout/flip_switch.gds
 
 # magic writes the .mag and the .gds side by side in build/layout
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< \
 	  > build/layout/$*.log 2>&1 < /dev/null || { tail -n 30 build/layout/$*.log; exit 1; }
 	@test -s $@
 
-layout-png: doc/comparator_layout.png
+layout-png: doc/comparator_layout.png doc/flip_switch_layout.png
 
-doc/comparator_layout.png: build/layout/comparator.gds scripts/layout_png.py
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 sequencer: build/rtl/flip_sequencer.spice
