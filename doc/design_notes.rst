@@ -94,11 +94,16 @@ Spurious flips at the arming edge
    mismatch samples of single_flip. The pilot now holds 50 ps over the whole swing of DET_P and
    DET_N, with the raw arming kept.
 
-Missed crossing at ff_85C_1v95 (open)
-   With the final pilot the harvest bench at ff_85C_1v95 flips at the crossings at 0.3, 2.52
-   and 6.97 ms (ratio 0.614, lag -25.6 to -31.6 us) but not at 4.74 ms, so the bridge stays
-   latched for that half cycle and the power over the window is 6.25 uW. No saved run of
-   that crossing has been made yet.
+Missed crossing at ff_85C_1v95
+   With the pilot switched on at once, the harvest bench at ff_85C_1v95 flipped at the crossings
+   at 0.27, 2.49 and 6.93 ms but not at 4.71 ms, and the power over the window was 6.25 uW.
+   A saved run showed a second flip at 2.727 ms, mid-cycle, by DET_N. The arm and the request
+   latch of DET_N set in the same step, 8 ns before DET_N had fallen, at the moment the gain
+   node of its comparator left its rail and the pilot switched on. That is the pilot fault of
+   the next entry. The wrong flip left the bridge latched against the harvester current, and
+   DET_P, high from then on, was not armed again before the crossing at 4.71 ms. With the
+   ramped pilot the same run (schematic of every block) flips once at each of the four
+   crossings, with ratios of 0.614 and lags of -31.6 to -25.6 us.
 
 Mismatch samples that failed at ss_n40C_1v50
    In the single_flip mismatch run at ss_n40C_1v50, polarity 1 sample 7 flipped three times
