@@ -28,6 +28,20 @@ if flip_start gt 0
   if open_inn lt open_lx
     let first_open = open_inn
   end
+
+* gate order: the diode-side device is ON_INN when INP was high before the crossing
+  meas tran inp_start find v(inp) at=100u
+  meas tran inn_start find v(inn) at=100u
+  if open_lx lt 1
+    if open_inn lt 1
+      let lead = open_lx - open_inn
+      if inp_start lt inn_start
+        let lead = open_inn - open_lx
+      end
+      let lead_us = 1e6 * lead
+      echo "gate_open_lead_us = $&lead_us"
+    end
+  end
   if first_open lt 1
     let before_time = flip_start - 10n
     meas tran before find cp_voltage at=$&before_time
@@ -42,8 +56,6 @@ if flip_start gt 0
 * the comparator that did not start the flip is armed once it is seen low after the
 * hold-off, normally when the recharge has died away; a record that ends before that
 * prints no arm_us and says so
-  meas tran inp_start find v(inp) at=100u
-  meas tran inn_start find v(inn) at=100u
   let hold_end = -1
   meas tran hold_end when v(xdut.hold)=$&threshold fall=1 from=$&flip_start
   let arm = -1
@@ -103,4 +115,19 @@ echo "vds_lx_max_v = $&vds_lx"
 echo "vds_inn_max_v = $&vds_inn"
 echo "vdg_lx_max_v = $&vdg_lx"
 echo "vdg_inn_max_v = $&vdg_inn"
+
+* margins to the clamps and to the supply
+let vstore_level = v(vstore_pin)
+let lx_over = vecmax(v(lx) - vstore_level - outside)
+let inp_over = vecmax(v(inp) - vstore_level - outside)
+let inn_over = vecmax(v(inn) - vstore_level - outside)
+let pin_over = max(lx_over, max(inp_over, inn_over))
+let pin_min = min(lx_min, min(inp_min, inn_min))
+echo "pin_min_v = $&pin_min"
+echo "pin_over_vstore_v = $&pin_over"
+let vgs_lx = vecmax(abs(v(xdut.xswitch.glx) - cs) - outside)
+let vgs_inn = vecmax(abs(v(xdut.xswitch.ginn) - cs) - outside)
+let switch_max = max(max(vds_lx, vds_inn), max(max(vdg_lx, vdg_inn), max(vgs_lx, vgs_inn)))
+let switch_headroom = vdd_level - switch_max
+echo "switch_headroom_v = $&switch_headroom"
 .endc

@@ -75,6 +75,24 @@ def test_single_flip_known_waveforms(case, ratio, arm, inp_max, inn_max, vds_inn
     assert figures["vds_inn_max_v"] == [pytest.approx(vds_inn, abs=1e-3)]
     assert figures["vdg_lx_max_v"] == [pytest.approx(1.85, abs=1e-3)]
     assert figures["vdg_inn_max_v"] == [pytest.approx(1.75, abs=1e-3)]
+    assert figures["gate_open_lead_us"] == [pytest.approx(10.4, abs=0.01)]
+
+
+@pytest.mark.parametrize(
+    "case, pin_min, pin_over, headroom",
+    [
+        ("single_flip_from_n", -0.45, 0.0, -0.05),
+        ("single_flip_kick_lx", -0.5, 0.55, -0.5),
+        ("single_flip_kick_inp", -0.6, 0.35, -0.4),
+        ("single_flip_kick_inn", -0.7, 1.8, -0.65),
+    ],
+)
+def test_single_flip_margins(case, pin_min, pin_over, headroom):
+    result, figures = run_case(case)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["pin_min_v"] == [pytest.approx(pin_min, abs=1e-3)]
+    assert figures["pin_over_vstore_v"] == [pytest.approx(pin_over, abs=1e-3)]
+    assert figures["switch_headroom_v"] == [pytest.approx(headroom, abs=1e-3)]
 
 
 def test_single_flip_short_record_fails():
