@@ -60,7 +60,7 @@ C {lab_pin.sym} -100 130 0 0 {name=l19 lab=INN}
 C {lab_pin.sym} -100 190 0 0 {name=l20 lab=VSS}
 T {clamps for the inductor's return current after a kick. MOS rather than the kit's
 pw2nd diode, whose near-zero series resistance makes ngspice lose convergence} -300 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MC1 L=0.15 W=200 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MC1 L=0.15 W=400 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -70,7 +70,7 @@ C {lab_pin.sym} 20 420 0 1 {name=lMC1d lab=INP}
 C {lab_pin.sym} 20 480 0 1 {name=lMC1s lab=VSS}
 C {lab_pin.sym} 20 450 0 1 {name=lMC1b lab=VSS}
 T {gate on VSS: conducts with its drain junction once INP falls a threshold below VSS} 110 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MC2 L=0.15 W=200 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MC2 L=0.15 W=400 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -80,23 +80,36 @@ C {lab_pin.sym} 20 570 0 1 {name=lMC2d lab=INN}
 C {lab_pin.sym} 20 630 0 1 {name=lMC2s lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=lMC2b lab=VSS}
 T {as MC1} 110 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MC3 L=0.15 W=400 nf=40 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MC3 L=0.15 W=1600 nf=160 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 750 0 0 {name=lMC3g lab=VSTORE}
-C {lab_pin.sym} 20 720 0 1 {name=lMC3d lab=VSTORE}
-C {lab_pin.sym} 20 780 0 1 {name=lMC3s lab=INP}
-C {lab_pin.sym} 20 750 0 1 {name=lMC3b lab=VSTORE}
-T {gate on VSTORE: conducts with its drain junction once INP rises a threshold above VSTORE} 110 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MC4 L=0.15 W=400 nf=40 mult=1
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 750 0 0 {name=lMC3g lab=INP}
+C {lab_pin.sym} 20 720 0 1 {name=lMC3d lab=INP}
+C {lab_pin.sym} 20 780 0 1 {name=lMC3s lab=VSTORE}
+C {lab_pin.sym} 20 750 0 1 {name=lMC3b lab=INP}
+T {diode-connected in its own p-well on INP, inside a deep n-well on VSTORE. A pfet with its gate on VSTORE
+needs about 1 V for 15 mA when slow and cold, and at L = 0.15 it leaks microamps when fast and hot} 110 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MC4 L=0.15 W=1600 nf=160 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 900 0 0 {name=lMC4g lab=VSTORE}
-C {lab_pin.sym} 20 870 0 1 {name=lMC4d lab=VSTORE}
-C {lab_pin.sym} 20 930 0 1 {name=lMC4s lab=INN}
-C {lab_pin.sym} 20 900 0 1 {name=lMC4b lab=VSTORE}
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 900 0 0 {name=lMC4g lab=INN}
+C {lab_pin.sym} 20 870 0 1 {name=lMC4d lab=INN}
+C {lab_pin.sym} 20 930 0 1 {name=lMC4s lab=VSTORE}
+C {lab_pin.sym} 20 900 0 1 {name=lMC4b lab=INN}
 T {as MC3} 110 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 0 1050 0 0 {name=DCL model=model__parasitic__diode_ps2dn area=7200 perim=340 spiceprefix=X}
+C {lab_pin.sym} 0 1020 0 1 {name=lDCLa lab=VSTORE}
+C {lab_pin.sym} 0 1080 0 1 {name=lDCLc lab=VSS}
+T {deep n-well of MC3 and MC4 to substrate. Their p-well junctions are left out, as for the LX clamp} 110 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 1200 0 0 {name=CM1 model=cap_mim_m3_1 W=141 L=141 MF=1 spiceprefix=X}
+C {lab_pin.sym} -200 1170 0 0 {name=lCM1a lab=INP}
+C {lab_pin.sym} -200 1230 0 0 {name=lCM1b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 1200 0 0 {name=CM2 model=cap_mim_m3_1 W=141 L=141 MF=1 spiceprefix=X}
+C {lab_pin.sym} -100 1170 0 0 {name=lCM2a lab=INN}
+C {lab_pin.sym} -100 1230 0 0 {name=lCM2b lab=VSS}
+T {about 40 pF each. When the switch closes, the charge of LX's own capacitance and the snubber moves the
+common mode of INP and INN, which without these rests on a few pF of pads and junctions} 0 1170 0 0 0.2 0.2 {}
