@@ -131,3 +131,67 @@ Unknown-value check in Icarus
    Icarus returns true from $isunknown on a concatenation of known nets, so the sequencer bench
    counted unknown outputs where there were none. The bench tests the reduction XOR of the outputs
    against x instead.
+
+Common-mode step when the switch closes
+   In single_flip with CODE 0 the pins left the range of VSTORE + 0.2 V and -0.3 V at the start
+   of every flip, whatever the code: INP reached VSTORE + 0.38 to 0.44 V with polarity 1 and
+   LX fell to -0.52 V with polarity -1 (ss_n40C_1v50, VSTORE 1.4 V). Before the flip LX rests at
+   INP, so its own capacitance (pad and clamp junctions, about 3 pF) and then the snubber's
+   20 pF through 2 kOhm hold INP's voltage. Closing the switch joins them to INN, and CP, which
+   keeps the difference of INP and INN, moves both by the shared charge, because their common
+   mode rests on only a few pF of pads and junctions. The bridge now carries a 40 pF MIM
+   capacitor from each input to VSS, and the highest pin at CODE 0 is VSTORE + 0.10 to 0.13 V
+   at ss_n40C_1v50 and ff_85C_1v95. Moving the snubber's return
+   from VSS to INN was tried on a reduced deck and made the low excursion with polarity -1
+   worse, so the flip_switch is unchanged.
+
+Clamps too weak, and leaky, after a long width
+   With CODE 15 the width outlasts the half period and the diode-side device opens against
+   reversed current, so the inductor kicks the inputs to the clamps. INN reached VSTORE +
+   1.05 V at ss_n40C_1v50 and VSTORE 1.4 V (VSTORE + 0.81 V even at ff_85C_1v95), against
+   VSTORE + 0.8 V. The pin that is not clamped directly sits CP's remaining voltage (0.2 to
+   0.27 V) above the other, and the pfet clamps with their gates on VSTORE needed about 1 V for
+   15 mA when slow and cold. The same pfets, at L 0.15 um, leaked 4.7 uA each at ff_85C_1v95
+   with the pin at 0 V and VSTORE at 1.4 V. The high clamps (MC3, MC4) are now nfet_01v8 at
+   W 1600 um, diode-connected in a p-well on their own pin inside a deep n-well on VSTORE
+   (2.8 nA at ff_85C_1v95), and the low clamps (MC1, MC2) are widened from W 200 to 400 um.
+   The worst pins at CODE 15 are now VSTORE + 0.72 V (LX) and -0.73 V (LX), both at
+   ss_n40C_1v50 and VSTORE 1.4 V.
+
+Switch device above VDD while it conducts (open)
+   At CODE 0 and 8 the largest voltage across a switch device exceeds VDD by 0.023 to 0.066 V
+   at ss_n40C_1v50 and ff_85C_1v95, most at VSTORE 1.4 V and slow. Each gate is held at VDD above the common
+   source, and the device whose outer terminal carries the current out of the pair has that
+   terminal I x R below the common source, so its gate-to-drain voltage is VDD plus its share
+   of the switch drop at the ring's peak current. A width of the switch does not remove it,
+   and a lower gate drive costs switch resistance in a cell that is being drawn, so nothing was
+   changed. The switch_stress row fails and stands in the pending list.
+
+LX below -0.3 V at CODE 0 (open)
+   With CODE 0 and polarity -1 the sequencer opens ON_LX near the ring's peak current, and the
+   body diode then holds LX a diode drop (0.7 to 0.8 V) below the common source, which sits
+   near the ring's mid-point. The gate's discharge through the device's gate-drain capacitance
+   adds a spike of a few ns. LX reaches -0.46 V (ss_n40C_1v50) and -0.42 V (ff_85C_1v95) at
+   VSTORE 1.0 V, against -0.3 V. At VSTORE 1.4 V the mid-point is higher and LX stays at -0.26 V
+   or above. The body diode is the architecture's way to end a short width, so the
+   short_width_pin_low row stands in the pending list.
+
+Late crossing at VSTORE 1.0 V, slow and cold (open)
+   In single_flip at ss_n40C_1v50 and VSTORE 1.0 V the flip starts 281 us (polarity 1) and
+   291 us (polarity -1) after the harvester current's zero, against 54 us at 1.2 V and 22 us at
+   1.4 V. INP rests 0.08 to 0.09 V above VSTORE around the crossing, because the bridge's pfet
+   has only about 1.08 V of gate drive there and barely conducts when slow and cold. CP keeps
+   discharging into the storage through it, and INP reaches VSTORE only 145 us after the zero.
+   The sensing leg reverses then and takes about 120 us more to reach the comparator's trip
+   point. At ff_85C_1v95 and 1.0 V the lag is 53 to 57 us.
+   The bridge alone, driven by the harvester at ss_n40C_1v50 and 1.0 V, shows the same with the
+   clamps before and after the change above. No row judges the lag at 1.0 V, and the bridge's
+   pfets were left as they are.
+
+Second gate set after reset at ss_n40C_1v50 (open)
+   single_flip at ss_n40C_1v50, CODE 8, polarity -1 and VSTORE 1.4 V counts two flips. At
+   32.2 us, 12 us after RST_N rises and while HOLD has only begun to sag (1.48 V), ON_LX rises
+   with no comparator edge, no clock request and ON_INN low, and falls when HOLD falls 0.7 us
+   later. Only the flop that holds the second gate drives a gate alone, and its reset input
+   follows HOLD, so it changed state without a clock edge, as in the mismatch sample 7 above.
+   The same deck at CODE 0 flips once. No saved run of the flop's nodes has been made yet.
