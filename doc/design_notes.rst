@@ -195,3 +195,14 @@ Second gate set after reset at ss_n40C_1v50 (open)
    later. Only the flop that holds the second gate drives a gate alone, and its reset input
    follows HOLD, so it changed state without a clock edge, as in the mismatch sample 7 above.
    The same deck at CODE 0 flips once. No saved run of the flop's nodes has been made yet.
+
+Repeated flip after a long width at VSTORE 1.0 V (open)
+   With the crossing moved to 100 us so that the late flip above has 200 us of record after
+   it, single_flip at ss_n40C_1v50, VSTORE 1.0 V, CODE 15 and polarity -1 flips twice. The
+   kick pulls INN to -0.67 V and DET_N falls. The flip leaves CP at only 0.17 V, so the recharge
+   holds INN at 3 mV, just under DET_N's trip point, instead of a quarter volt above it. DET_N
+   is still low when HOLD falls 15.2 us after the flip's start, so it is armed, and INN's slow
+   rise takes it over the trip point 1.4 us later, which starts a second flip. With the crossing
+   at 200 us the record ended 9 us after the flip and counted one. The figures now stop with an
+   error when the first flip starts less than 50 us before the record's end, so such a run fails
+   instead of passing.

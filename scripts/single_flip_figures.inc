@@ -12,11 +12,20 @@ let points = length(closed)
 let edges = closed[1,points - 1] - closed[0,points - 2]
 let rising = edges gt 0.5
 let flips = mean(rising) * length(rising)
+
+* A flip late in the record leaves no room for a repeated one, so such a run stops
+* without figures rather than count one flip.
+let flip_start = -1
+meas tran flip_start when v(xdut.on_lx)=$&threshold rise=1
+if flip_start gt 0
+  if record_end - flip_start lt 50u
+    echo "Error: the first flip starts at $&flip_start s, too late in the record to judge repeated flips"
+    quit 1
+  end
+end
 echo "flips = $&flips"
 
 * the flip: lag, ratio 50 ns after the first gate opens
-let flip_start = -1
-meas tran flip_start when v(xdut.on_lx)=$&threshold rise=1
 if flip_start gt 0
   let lag_us = 1e6 * (flip_start - 200u)
   echo "flip_lag_us = $&lag_us"

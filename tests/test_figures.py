@@ -101,6 +101,13 @@ def test_single_flip_short_record_fails():
     assert "flips" not in figures
 
 
+def test_single_flip_late_in_record_fails():
+    result, figures = run_case("single_flip_late")
+    assert result.returncode != 0
+    assert "flips" not in figures
+    assert "too late in the record" in result.stdout
+
+
 def test_single_flip_comparator_low_when_hold_off_ends():
     result, figures = run_case("single_flip_armed_early")
     assert result.returncode == 0, result.stdout + result.stderr
