@@ -198,13 +198,13 @@ Late crossing at VSTORE 1.0 V, slow and cold (open)
    clamps before and after the change above. No row judges the lag at 1.0 V, and the bridge's
    pfets were left as they are.
 
-Second gate set after reset at ss_n40C_1v50 (open)
-   single_flip at ss_n40C_1v50, CODE 8, polarity -1 and VSTORE 1.4 V counts two flips. At
-   32.2 us, 12 us after RST_N rises and while HOLD has only begun to sag (1.48 V), ON_LX rises
-   with no comparator edge, no clock request and ON_INN low, and falls when HOLD falls 0.7 us
-   later. Only the flop that holds the second gate drives a gate alone, and its reset input
-   follows HOLD, so it changed state without a clock edge, as in the mismatch sample 7 above.
-   The same deck at CODE 0 flips once. No saved run of the flop's nodes has been made yet.
+Second gate set after reset at ss_n40C_1v50
+   single_flip at ss_n40C_1v50, CODE 8, polarity -1 and VSTORE 1.4 V counted two flips. At
+   32.2 us, 12 us after RST_N rises and while HOLD had only begun to sag (1.48 V), ON_LX rose
+   with no comparator edge, no clock request and ON_INN low, and fell when HOLD fell 0.7 us
+   later. This is the pilot fault of the mismatch samples above, met as HOLD entered the
+   pilot's window. With the ramped pilot the same case flips once (ratio 0.627, extracted
+   comparator).
 
 Repeated flip after a long width at VSTORE 1.0 V (open)
    With the crossing moved to 100 us so that the late flip above has 200 us of record after
@@ -216,3 +216,30 @@ Repeated flip after a long width at VSTORE 1.0 V (open)
    at 200 us the record ended 9 us after the flip and counted one. The figures now stop with an
    error when the first flip starts less than 50 us before the record's end, so such a run fails
    instead of passing.
+
+Drawn comparator slower than its schematic (open)
+   The extracted comparator decides in 7.3 us on the 100 uV/us ramp at tt_25C_1v80 (4.4 us on
+   the schematic) and recovers from the kicks in 3.60 us at tt_25C_1v80, 3.09 us at
+   ss_n40C_1v50 and 2.90 us at ff_85C_1v95 (2.35 to 2.73 us on the schematic), against 3 us.
+   Removing the wiring capacitance of the gain node b from the extracted netlist brings the
+   delay back to about 4.9 us. Any capacitance from b to the second stage's output c is
+   multiplied by that stage's gain, so b's wires were moved next to its own rows and away
+   from c, which took b from 20 to 15 fF. The rest is the 36 um wire across the input pair.
+   The dummies at the pair's ends are tied to the tail and add 0.35 pF there. The
+   comparator_recovery row stands in the pending list. The offset (0.84 mV sigma over 40
+   samples at tt_25C_1v80, extracted) and the flip lag are not at risk.
+
+Extracted flip switch in the whole-block benches (open)
+   With the drawn flip_switch in place of its schematic, single_flip at typical takes about
+   7 minutes instead of 3.5, one at ss_n40C_1v50 more than 14 minutes, and harvest at
+   ff_85C_1v95 about 18 minutes for each millisecond of its 9.25 ms record. CI cannot carry the
+   80 mismatch runs and three harvest runs at that rate yet, so the main configuration still
+   simulates the switch's schematic, and the drawn switch is judged on its own in
+   signoff/flip_path.toml (7.2 to 7.7 Ohm at ss_n40C_1v50). On the extracted netlist the
+   bootstrap sags 8.0 % at the flip's start (4.3 % on the schematic, 5 % budgeted). The deep
+   n-well is drawn at 17,686 um2 and extracts 2.2 pF to VSS, while the well cell's model of
+   it (DDN) still stands for 6,400 um2, so part of that capacitance is counted twice. The
+   gates turn on in 47 ns (10 ns on the schematic) and off in 10.4 ns (2.5 ns), because the
+   level shifters' latch nodes carry 22 to 31 fF of wiring against their weak pull-ups.
+   At typical the extracted switch gives one flip per polarity with ratios of 0.652, against
+   0.627 on the schematic, as its resistance is lower.

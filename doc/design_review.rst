@@ -105,29 +105,39 @@ Second round: widths far from the half period
      - Serious
      - Two gates. The device whose body diode carries the ring's current opens first. LX is
        clamped to VSS and VSTORE
-     - ``single_flip`` at CODE 0 and 15, both polarities, VSTORE 1.0 and 1.4 V (not yet run)
+     - ``single_flip`` at CODE 0 and 15, both polarities, VSTORE 1.0 and 1.4 V, rows
+       off_tune_flips, off_tune_pin_low and off_tune_pin_high at ss_n40C_1v50. At VSTORE 1.4 V
+       LX stays within -0.73 V and VSTORE + 0.72 V. The runs at VSTORE 1.0 V are pending
+       (late crossing, design notes)
    * - 13
      - CODE 0: a comparator recovering from a kick arms itself after 8 edges and flips again
      - Serious
      - Comparator recovery within 3 us, and the clockless hold-off blanks arming for at least
        3 us
-     - ``comparator_offset`` recovery_us, ``holdoff`` hold_us, ``sequencer_bench``
-       row sequencer_blanking
+     - ``comparator_offset`` recovery_us (row comparator_recovery, pending for the drawn
+       comparator at tt_25C_1v80 and ss_n40C_1v50), ``holdoff`` hold_us, ``sequencer_bench``
+       row sequencer_blanking, and row off_tune_flips: one flip at VSTORE 1.2 and 1.4 V, a
+       second flip at ss_n40C_1v50, VSTORE 1.0 V, CODE 15 (pending)
    * - 14
      - The model's CODE curve with a fixed ratio
      - Serious
      - The model rings CP for the coded width and keeps the latch state
-     - Not yet built (model)
+     - Not yet built. The model's description holds the rule, and its comparison with the
+       transistors at CODE 0, 4, 12 and 15 stands in the pending list (model)
    * - 15
      - Inductor return current through INP and INN after a kick
      - Serious
      - INP and INN clamped to VSS and VSTORE in the bridge
-     - ``single_flip`` pin extremes at CODE 0 and 15 (not yet run)
+     - ``single_flip`` pin extremes at CODE 0 and 15, rows off_tune_pin_low and
+       off_tune_pin_high. The bridge clamps are diode-connected nfets after the pfets with
+       their gates on VSTORE needed about 1 V at 15 mA when slow and leaked 3.5 to 4.7 uA when
+       fast and hot (design notes)
    * - 16
      - The opened device blocks VSTORE + 1.6 V after a kick
      - Serious
      - Opening order of item 12. The datasheet limits CODE to the half period
-     - ``single_flip`` vds and vdg maxima
+     - ``single_flip`` vds and vdg maxima, row switch_stress (pending: 23 to 66 mV above VDD
+       at CODE 0 and 8 while the device conducts, design notes)
    * - 17
      - CLK_REQ held 6.4 us after the switch opens
      - Serious
@@ -153,8 +163,8 @@ Second round: widths far from the half period
      - Reset at the ring's peak opens both devices against the current
      - Serious
      - The second gate drops only when the hold-off has expired
-     - ``sequencer_bench`` row sequencer_reset. The transistor run with RST_N at the peak is not
-       yet run
+     - ``sequencer_bench`` row sequencer_reset, and ``single_flip`` with RST_N pulled low as
+       CP's voltage passes zero (rows reset_gate_order, reset_pin_low, reset_pin_high)
    * - 22
      - CODE 15 stress understated
      - Serious
