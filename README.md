@@ -34,7 +34,7 @@ the storage node, at least 22 uW where a plain bridge gives about 13 uW.
 |---|---|---|
 | bridge | xschem/bridge.sch | cross-coupled bridge, n-well on VSTORE, MOS clamps on INP and INN |
 | flip_switch | xschem/flip_switch.sch, layout/flip_switch.tcl | two nfet_01v8_lvt in an isolated p-well, bootstrap, floating drivers, LX clamps, snubber. Its well junctions are in xschem/flip_switch_wells.sch |
-| comparator | xschem/comparator.sch | PMOS-input comparator with hysteresis, used twice |
+| comparator | xschem/comparator.sch, layout/comparator.tcl | PMOS-input comparator with hysteresis, used twice |
 | reference | xschem/reference.sch | beta multiplier with start-up, three outputs |
 | holdoff | xschem/holdoff.sch | clockless blanking after each flip |
 | flip_sequencer | rtl/flip_sequencer.sv | synthesised to sky130_fd_sc_hd and simulated as the kit's transistors |
