@@ -97,3 +97,56 @@ def test_single_flip_arming_after_record_prints_no_arm():
     assert "arm_us" not in figures
     assert "failed" not in result.stdout
     assert "not seen low before the record ends" in result.stdout
+
+
+def test_crossing_flips_known_waveforms():
+    result, figures = run_case("crossing_flips_known")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["flips"] == [5]
+    assert figures["crossing1_flips"] == [1]
+    assert figures["crossing2_flips"] == [1]
+    assert figures["crossing3_flips"] == [2]
+    assert figures["crossing4_flips"] == [1]
+    assert figures["late_crossing_errors"] == [1]
+    assert figures["flip1_lag_us"] == [pytest.approx(50, abs=0.01)]
+    assert figures["flip2_us"] == [pytest.approx(2502.222, abs=0.01)]
+    assert figures["flip2_lag_us"] == [pytest.approx(-20, abs=0.01)]
+    assert figures["flip3_lag_us"] == [pytest.approx(35, abs=0.01)]
+    assert figures["flip4_lag_us"] == [pytest.approx(600, abs=0.01)]
+    assert figures["flip5_lag_us"] == [pytest.approx(5, abs=0.01)]
+    assert figures["flip2_ratio"] == [pytest.approx(0.6, abs=0.002)]
+    assert figures["flip3_ratio"] == [pytest.approx(0.7, abs=0.002)]
+    assert figures["flip4_ratio"] == [pytest.approx(0.5, abs=0.002)]
+    assert figures["flip5_ratio"] == [pytest.approx(0.65, abs=0.002)]
+    assert "flip1_ratio" not in figures
+    assert "closing 1 at" in result.stdout
+
+
+def test_crossing_flips_short_record_fails():
+    result, figures = run_case("crossing_flips_truncated")
+    assert result.returncode != 0
+    assert "flips" not in figures
+    assert "late_crossing_errors" not in figures
+
+
+@pytest.mark.parametrize(
+    "case, fall, in_flip, in_hold",
+    [
+        ("en_fall_flip", 200.8, 1, 0),
+        ("en_fall_hold", 205, 0, 1),
+        ("en_fall_after", 300, 0, 0),
+    ],
+)
+def test_en_fall_state_known_waveforms(case, fall, in_flip, in_hold):
+    result, figures = run_case(case)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["en_fall_us"] == [pytest.approx(fall, abs=0.01)]
+    assert figures["en_rise_us"] == [pytest.approx(fall + 50, abs=0.01)]
+    assert figures["en_fall_in_flip"] == [in_flip]
+    assert figures["en_fall_in_hold"] == [in_hold]
+
+
+def test_en_fall_state_without_en_edge_fails():
+    result, figures = run_case("en_fall_missing")
+    assert result.returncode != 0
+    assert "en_fall_in_flip" not in figures
