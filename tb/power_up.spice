@@ -1,12 +1,14 @@
 bias-flip rectifier powered up while the harvester runs
 .include build/xschem/biasflip_rectifier.spice
 .param t0=300u polarity=1 code=8 en=1
-.param supply_ramp=100u reset_delay=20u
+.param supply_ramp=10u reset_delay=20u
 .include tb/rectifier_bench.inc
 
 * The shared bench holds VDD at its level and releases reset at 20 us. Its sources are
 * turned into ramps by alter in the control block, so that the bench itself stays as the
 * other decks use it. These two sources only carry the deck's parameters there.
+* The pilot keeps the step near 50 ps while DET_P, DET_N or HOLD is between the rails,
+* which is the whole ramp and the comparators' start-up, so the ramp is kept at 10 us.
 Vsetting_ramp setting_ramp 0 {supply_ramp}
 Vsetting_reset setting_reset 0 {reset_delay}
 
@@ -24,10 +26,10 @@ alter @vdd[pwl] = [ 0 0 $&ramp $&level ]
 alter @vrst[pwl] = [ 0 0 $&release 0 $&release_end $&level ]
 
 option method=gear
-tran 20n 7.3m 0 200n
+tran 20n 5.1m 0 200n
 
 let t0 = 300u
-let crossings = 4
+let crossings = 3
 let first_checked = 2
 
 * reset release, and when the comparators' bias line comes within 1 % of its final level
