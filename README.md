@@ -83,6 +83,72 @@ happens, the bridge stays latched, and the storage feeds RP: its current is -1.1
 (-1.39 uW) over the same two cycles, with CP swinging to +-1.30 V. That record was made
 one bench revision before the CI run (before the pilot covered the whole comparator swing).
 
+### Power-up and mode changes
+
+These runs are outside CI, at tt_25C_1v80, with every block as its schematic except the
+comparator and flip_switch, which are extracted. Each make target writes its record in
+doc/records/ with the command that made it. Both decks use the shared whole-block bench and
+turn its VDD, RST_N or EN source into a ramp or pulse with `alter`, so the bench stays as the
+other decks use it.
+
+`make power-up` (tb/power_up.spice) ramps VDD from 0 V in 10 us through the bench's 10 Ohm,
+with the harvester running and CP charged from the start, and releases RST_N 20 us after the
+ramp. The pilot holds the step near 50 ps while DET_P, DET_N or HOLD is between the rails,
+which lasts the whole ramp, so a 100 us ramp would cost about two million steps. The three
+crossings in the record each get exactly one flip:
+
+| Crossing | Flip starts | Lag (us) | Flip ratio |
+|---|---|---|---|
+| 0.30 ms | 338.72 us | 38.72 | 0.6525 |
+| 2.52 ms | 2560.9 us | 38.69 | 0.6516 |
+| 4.74 ms | 4783.1 us | 38.70 | 0.6525 |
+
+Note that the comparators' bias line (IBIAS_P) was within 1 % of its final level 19.1 us after
+the start, before RST_N rose at 30.0 us, so this run does not release reset ahead of a
+settling reference. A reset delay of a few microseconds after the ramp is needed for that, and
+has not been run. The run took 2351 s.
+
+`make mode-change` (tb/mode_change.spice) drops EN at 240.1 us, 0.79 us into the width of the
+first flip (which starts at 239.31 us), and in a second run at 245 us, in the hold-off after
+that flip with ON_LX still closed and CLK_REQ low. EN rises again 50 us later in both runs.
+Every later crossing gets exactly one flip:
+
+| EN falls | Flips at crossings 1, 2, 3 | Lag (us) | Flip ratio |
+|---|---|---|---|
+| 240.1 us, inside the width | 1, 1, 1 | 39.31, 38.71, 38.70 | -0.095, 0.6516, 0.6525 |
+| 245 us, inside the hold-off | 1, 1, 1 | 39.31, 38.71, 38.70 | 0.6525, 0.6516, 0.6525 |
+
+The ratio of the interrupted flip is read 50 ns after its diode-side gate opened early, so it
+is CP's voltage in mid-ring, not where the body diode ends the ring. The two runs took 2300 s.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, from tb/crossings.toml:
+slow and cold, fast and hot at 1.5 V, and passives against transistors, then single_flip at
+VSTORE 1.0 and 1.4 V at typical. single_flip runs at polarity 1 and CODE 8. The rows of that
+file hold the specification's figures and those of the architecture (hold-off of at least
+3 us). The comparator and flip_switch are extracted, and the record is
+doc/records/crossings.txt.
+
+| Figure | ss_n40C_1v50 | ff_85C_1v50 | ss_n40C_1v50, res and cap low | ff_85C_1v95, res and cap high |
+|---|---|---|---|---|
+| ron_ohm (at most 12) | 7.23 to 7.71 | 9.86 to 10.51 | 7.29 to 7.80 | 7.80 to 7.97 |
+| settle_us (at most 500) | 0 | 0 | 0 | 0 |
+| ibias_final_na | 71.1 | 120.6 | 96.4 | 90.8 |
+| hold_us (at least 3) | 12.61 to 12.62 | 5.52 | 7.32 | 11.79 to 11.84 |
+| comparator recovery_us | 3.09 | 2.78 | 3.09 | 3.82 |
+| comparator delay_us | 8.74 | 5.95 | 7.24 | 7.17 |
+| offset_mv | 0.61 | -0.19 | 0.64 | -0.10 |
+| single_flip flips (exactly 1) | timed out | 1 | timed out | 1 |
+| single_flip flip_ratio (at least 0.55) | timed out | 0.591 | timed out | 0.640 |
+| single_flip flip_lag_us (-100 to 100) | timed out | -20.9 | timed out | -17.9 |
+
+The slow single_flip runs reached the bench's 20 minute limit and gave no figure, so neither
+slow crossing shows a flip. The fast runs flip once within every limit. At CODE 8 their inputs
+rise above VSTORE + 0.2 V during the flip (INP 1.54 V at ff_85C_1v50, 1.51 V at ff_85C_1v95
+with res and cap high), and the largest drain-to-gate voltage of the INN device (1.54 and
+1.96 V) is above VDD. The architecture states both bounds for CODE 0 only.
+
 Rows not met and parts not built yet are listed in signoff/pending, which CI prints.
 
 ## Running
@@ -95,6 +161,9 @@ Two commands cover daily work, from the repository root after `make all`:
 `make test` runs the known-waveform tests of the benches' measurement code (tests/, pytest and
 ngspice). `make sequencer-bench` runs the self-checking sequencer bench in Icarus, and
 `make en-low` records the storage current with EN low in doc/records/en_low.txt.
+`make power-up`, `make mode-change` and `make crossings` write doc/records/power_up.txt,
+mode_change.txt and crossings.txt. They take from 40 minutes to over an hour each with one core
+(`JOBS=2` runs two simulations at once where a target has several).
 `make layout` draws flip_switch in Magic (build/layout/flip_switch.gds, part of `make all`), and
 `make layout-png` redraws doc/flip_switch_layout.png from it. `signoff run signoff/flip_path.toml`
 judges the drawn cell on its own.
