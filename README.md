@@ -150,13 +150,13 @@ At typical, single_flip flips once at both storage levels:
 | 1.0 | 1 | 0.6537 | 95.12 | not armed before the record ends | -0.395 to 1.337 | 2.49 |
 | 1.4 | 1 | 0.6521 | 22.60 | 158.1 | -0.112 to 1.764 | 3.08 |
 
-The lag at VSTORE 1.0 is 4.9 us inside the specification's 100 us, against 38.7 us at 1.2 V,
-and has not been run at the slow corner. The slow single_flip runs reached the bench's
-20 minute limit and gave no figure, so neither slow crossing shows a flip. The fast runs flip once within every limit. At CODE 8 their inputs
-rise above VSTORE + 0.2 V during the flip (INP 1.54 V at ff_85C_1v50, 1.51 V at ff_85C_1v95
-with res and cap high), and the largest drain-to-gate voltage of the INN device (1.54 and
-1.96 V) is above VDD. The architecture states both bounds for CODE 0 only. The corners took 3884 s and the two
-storage levels 624 s.
+The lag at VSTORE 1.0 is 4.9 us inside the specification's 100 us, against 38.7 us at 1.2 V, and
+has not been run at the slow corner. The slow single_flip runs reached the bench's 20 minute
+limit and gave no figure, so neither slow crossing shows a flip. The fast runs flip once within
+every limit. At CODE 8 their inputs rise above VSTORE + 0.2 V during the flip (INP 1.54 V at
+ff_85C_1v50, 1.51 V at ff_85C_1v95 with res and cap high), and the largest drain-to-gate voltage
+of the INN device (1.54 and 1.96 V) is above VDD. The architecture states both bounds for CODE 0
+only. The corners took 3884 s and the two storage levels 624 s.
 
 Rows not met and parts not built yet are listed in signoff/pending, which CI prints.
 
