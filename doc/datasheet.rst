@@ -83,7 +83,59 @@ at each crossing. After a reset, or when EN rises, the hold-off runs first.
 Performance
 -----------
 
-RESULTS_TABLE
+Figures from the CI run of 2026-12-23 (README), VSTORE 1.2 V, CODE 8, the harvester of the
+specification, with the drawn comparator extracted and every other block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 12 12
+
+   * - Figure
+     - tt_25C_1v80
+     - ss_n40C_1v50
+     - ff_85C_1v95
+     - Limit
+     - Unit
+   * - Power into the storage node
+     - 25.62
+     - 25.61
+     - 25.27
+     - at least 22
+     - uW
+   * - Flip ratio
+     - 0.626
+     - 0.627
+     - 0.614
+     - at least 0.55
+     -
+   * - Flip lag from the current's zero
+     - 38.9
+     - 58.9 to 59.0
+     - 25.1 to 30.9
+     - within 100
+     - us
+   * - Controller supply current
+     - 0.65
+     - 0.49
+     - 1.29
+     - at most 3 (typical)
+     - uA
+   * - Switch resistance, extracted
+     -
+     - 7.23 to 7.71
+     -
+     - at most 12
+     - Ohm
+   * - Comparator offset sigma, extracted
+     - 0.84
+     -
+     -
+     - at most 3
+     - mV
+
+A plain diode bridge gives about 13 uW under the same harvester. Under mismatch at
+ss_n40C_1v50, 77 of 80 runs flip once with ratios of 0.626 to 0.628. The other three, and the
+rows not yet met, are listed in signoff/pending.
 
 Layout
 ------

@@ -166,7 +166,11 @@ Clamps too weak, and leaky, after a long width
    W 1600 um, diode-connected in a p-well on their own pin inside a deep n-well on VSTORE
    (2.8 nA at ff_85C_1v95), and the low clamps (MC1, MC2) are widened from W 200 to 400 um.
    The worst pins at CODE 15 are now VSTORE + 0.72 V (LX) and -0.73 V (LX), both at
-   ss_n40C_1v50 and VSTORE 1.4 V.
+   ss_n40C_1v50 and VSTORE 1.4 V. The leak also cost power. With the pfet clamps, harvest at
+   ff_85C_1v95 gave 21.39 uW (schematic), because 3.5 uA ran from the storage through the
+   clamp on the grounded input. The same leak reversed the grounded leg's current about 60 us
+   earlier, which is why the lags there read -31.6 to -25.6 us. With the nfet clamps the same
+   bench gives 25.27 uW with lags of 25.1 to 30.9 us.
 
 Switch device above VDD while it conducts (open)
    At CODE 0 and 8 the largest voltage across a switch device exceeds VDD by 0.023 to 0.066 V
@@ -197,6 +201,23 @@ Late crossing at VSTORE 1.0 V, slow and cold (open)
    The bridge alone, driven by the harvester at ss_n40C_1v50 and 1.0 V, shows the same with the
    clamps before and after the change above. No row judges the lag at 1.0 V, and the bridge's
    pfets were left as they are.
+
+Latches set after a long quiet step at ss_n40C_1v50 (open)
+   With the ramped pilot, the drawn comparator and the nfet bridge clamps, the mismatch run of
+   single_flip at ss_n40C_1v50 gives one flip in 78 of its 80 runs. Polarity 1 sample 23 and
+   polarity -1 sample 32 flip 167 us before the crossing as well as at it (ratios 0.626 at the
+   first flip). A saved run of sample 23 shows a 200 ns step from 32.441 to 32.641 us with
+   nothing moving (HOLD sagging at 1.48 V, every comparator at its rail, pilot off), then a
+   1.3 ns step in which DET_P's arm and request latches and the second gate's flop all set at
+   once. set_p stays low until 47.7 us, HOLD is still high and no clock runs, so neither latch
+   can set in the circuit. It is the retried step of the entry on the sequencer's flops, met
+   here without any event that the pilot could see. Tightening the truncation tolerances mended
+   that fault earlier at three times the run time, and a shorter largest step costs about as
+   much, so neither has been tried on the mismatch run yet. Polarity -1 sample 18 shows the same
+   start: ON_LX closes at 32.2 us with no clock and stays closed until 252 us, so the bootstrap
+   runs down and the flip at the crossing leaves CP at -0.95 of its voltage. Both mismatch rows
+   stand in the pending list. A next attempt is to hold the pilot for as long as the hold-off
+   runs, which covers the three failing starts at a cost of a few thousand short steps.
 
 Second gate set after reset at ss_n40C_1v50
    single_flip at ss_n40C_1v50, CODE 8, polarity -1 and VSTORE 1.4 V counted two flips. At

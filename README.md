@@ -42,46 +42,53 @@ the storage node, at least 22 uW where a plain bridge gives about 13 uW.
 
 ## Results
 
-All figures below are from the schematic of every block (no layout is drawn yet), made by
-the CI run of `.ci/run` on a clean clone on 2026-12-23 (`signoff run signoff/biasflip.toml`),
-except where a row names another run. Limits are the specification's.
+The comparator and flip_switch are drawn in Magic and pass DRC and LVS
+(`signoff run signoff/flip_path.toml`). In the main configuration (`signoff/biasflip.toml`)
+the whole-block benches simulate the extracted comparator and the schematics of every other
+block, including flip_switch, whose extracted netlist doubles the run time of those benches
+(design notes, and the pending list). The figures below are from the CI run of `.ci/run` on a
+clean clone on 2026-12-23, except where a row names another run. Limits are the
+specification's.
 
 | Row | Figure by corner | Unit | Netlist |
 |---|---|---|---|
-| power_typical (at least 22) | tt_25C_1v80: 25.63, met | uW | schematic |
-| power (at least 22, every corner) | tt_25C_1v80: 25.63; ss_n40C_1v50: 25.63; ff_85C_1v95: 6.25 from the harvest log, no value judged (crossing at 4.74 ms missed), pending | uW | schematic |
-| power_stretch (at least 26) | tt_25C_1v80: 25.63, missed (stretch) | uW | schematic |
-| flip_ratio (at least 0.55) | tt_25C_1v80: 0.6266 to 0.6268; ss_n40C_1v50: 0.6274 to 0.6284; ff_85C_1v95: 0.6141 to 0.6142 at three crossings, no value judged, pending | | schematic |
-| flip_lag (-100 to 100) | tt_25C_1v80: 34.55 to 34.57; ss_n40C_1v50: 53.52 to 53.58; ff_85C_1v95: -31.59 to -25.65 at three crossings, no value judged, pending | us | schematic |
-| supply_current (at most 3) | tt_25C_1v80: 0.652, met | uA | schematic |
-| mismatch_flips (exactly 1) | ss_n40C_1v50, 80 runs: 1 in 78, 2 and 3 in two, pending | | schematic |
-| mismatch_ratio (at least 0.45) | ss_n40C_1v50, 80 runs: 0.62 to 0.63 in 77, down to -1.00 in three, pending | | schematic |
-| offset_sigma (at most 3) | tt_25C_1v80, 40 samples: 1.07, met on the schematic (the row asks for extracted) | mV | schematic |
-| switch_resistance (at most 12) | ss_n40C_1v50, terminals at 0.1, 0.6 and 1.3 V, both directions: 8.36 to 8.45, met | Ohm | schematic |
+| power_typical (at least 22) | tt_25C_1v80: 25.62, met | uW | comparator extracted, rest schematic |
+| power (at least 22, every corner) | tt_25C_1v80: 25.62; ss_n40C_1v50: 25.61; ff_85C_1v95: 25.27, met | uW | comparator extracted, rest schematic |
+| power_stretch (at least 26) | tt_25C_1v80: 25.62, missed (stretch) | uW | comparator extracted, rest schematic |
+| flip_ratio (at least 0.55) | tt_25C_1v80: 0.6259 to 0.6264; ss_n40C_1v50: 0.6269 to 0.6275; ff_85C_1v95: 0.6138 to 0.6139, met | | comparator extracted, rest schematic |
+| flip_lag (-100 to 100) | tt_25C_1v80: 38.89 to 38.91; ss_n40C_1v50: 58.91 to 58.97; ff_85C_1v95: 25.10 to 30.91, met | us | comparator extracted, rest schematic |
+| supply_current (at most 3) | tt_25C_1v80: 0.653, met | uA | comparator extracted, rest schematic |
+| mismatch_flips (exactly 1) | ss_n40C_1v50, 80 runs: 1 in 78, 2 in polarity 1 sample 23 and polarity -1 sample 32, pending | | comparator extracted, rest schematic |
+| mismatch_ratio (at least 0.45) | ss_n40C_1v50, 80 runs: 0.626 to 0.628 in 79, -0.95 in polarity -1 sample 18, pending | | comparator extracted, rest schematic |
+| offset_sigma (at most 3) | tt_25C_1v80, 40 samples: 0.84 in the rectifier's bench (biased by the reference), 0.97 in flip_path's bench (biased through a kit resistor), met | mV | extracted |
+| switch_resistance (at most 12) | ss_n40C_1v50, terminals at 0.1, 0.6 and 1.3 V, both directions: 7.23 to 7.71 extracted (flip_path), 8.36 to 8.45 on the schematic (main configuration), met | Ohm | extracted and schematic |
 | reference_startup (at most 500) | 0 at every corner, met | us | schematic |
 | sequencer rows (widths, codes, order, request, blanking, crossings, extra flips, reset) | 0 errors, 16 codes checked, met | | RTL with the kit's cell models in Icarus |
 
-The harvest bench flips at every crossing of its window, starting with INP high, so the
+The harvest bench flips once at every crossing of its window, starting with INP high, so the
 crossings alternate between flips started by DET_N and by DET_P:
 
 | Crossing | Started by | tt_25C_1v80 ratio | lag (us) | ss_n40C_1v50 ratio | lag (us) | ff_85C_1v95 ratio | lag (us) |
 |---|---|---|---|---|---|---|---|
-| 0.30 ms | DET_N | 0.6268 | 34.57 | 0.6283 | 53.52 | 0.6141 | -25.65 |
-| 2.52 ms | DET_P | 0.6266 | 34.56 | 0.6274 | 53.58 | 0.6142 | -31.59 |
-| 4.74 ms | DET_N | 0.6268 | 34.55 | 0.6283 | 53.52 | no flip | no flip |
-| 6.97 ms | DET_P | 0.6266 | 34.55 | 0.6274 | 53.58 | 0.6142 | -31.59 |
+| 0.30 ms | DET_N | 0.6264 | 38.91 | 0.6275 | 58.91 | 0.6139 | 30.91 |
+| 2.52 ms | DET_P | 0.6259 | 38.90 | 0.6270 | 58.97 | 0.6138 | 25.10 |
+| 4.74 ms | DET_N | 0.6264 | 38.89 | 0.6275 | 58.91 | 0.6139 | 30.89 |
+| 6.97 ms | DET_P | 0.6259 | 38.90 | 0.6269 | 58.97 | 0.6138 | 25.10 |
 
-At typical, single_flip flips once at each polarity, with ratios of 0.6268 (polarity 1) and
-0.6266 (polarity -1), and the comparator that did not start the flip is armed 223.8 and
-224.0 us after it (arm_us). These figures are from `signoff sim signoff/biasflip.toml
-single_flip --corner tt_25C_1v80 --samples 0 --at polarity=1,-1` on 2026-12-23, schematic,
-made before the last two bench revisions (the 200 ns largest step and the pilot over the
-whole swing of DET_P and DET_N), so they are not the CI run's.
+The project's own rows for widths far from the half period run single_flip at
+ss_n40C_1v50. Every run at VSTORE 1.0 V stops without figures, because its crossing comes
+about 280 us late there (design notes). The runs at VSTORE 1.4 V flip once with the pins
+within -0.73 V and VSTORE + 0.72 V, but at CODE 0 and 8 a conducting switch device sees up to
+66 mV more than VDD. With RST_N taken low at the ring's peak, the diode-side gate opens 15.0
+to 15.1 us before the other, and the pins stay within -0.36 V and VSTORE + 0.12 V. The drawn
+comparator recovers from the clamps in 3.60 us at tt_25C_1v80, 3.09 us at ss_n40C_1v50 and
+2.90 us at ff_85C_1v95, against 3 us. Those rows that fail stand in signoff/pending.
 
 With EN low (`make en-low`, doc/records/en_low.txt, schematic, tt_25C_1v80) no flip
 happens, the bridge stays latched, and the storage feeds RP: its current is -1.16 uA
 (-1.39 uW) over the same two cycles, with CP swinging to +-1.30 V. That record was made
-one bench revision before the CI run (before the pilot covered the whole comparator swing).
+with an earlier bench and bridge (before the pilot's ramps and the bridge's nfet clamps), so
+it is not this CI run's.
 
 ### Power-up and mode changes
 
@@ -173,9 +180,11 @@ ngspice). `make sequencer-bench` runs the self-checking sequencer bench in Icaru
 `make power-up`, `make mode-change` and `make crossings` write doc/records/power_up.txt,
 mode_change.txt and crossings.txt. They take from 40 minutes to over an hour each with one core
 (`JOBS=2` runs two simulations at once where a target has several).
-`make layout` draws flip_switch in Magic (build/layout/flip_switch.gds, part of `make all`), and
-`make layout-png` redraws doc/flip_switch_layout.png from it. `signoff run signoff/flip_path.toml`
-judges the drawn cell on its own.
+`make layout` draws the comparator and flip_switch in Magic (build/layout/, part of `make all`),
+and `make layout-png` redraws doc/comparator_layout.png and doc/flip_switch_layout.png from
+them. `signoff run signoff/flip_path.toml` judges the two drawn cells on their own: DRC, LVS,
+extraction, the comparator's offset on a bench that biases it through a kit resistor, and the
+switch's resistance. doc/datasheet.rst describes the block for its users.
 
 The project needs `signoff`, the sign-off tool installed on the build machines. `.ci/run` builds
 everything from source, runs `make test`, then `signoff run` on each configuration in signoff/,
@@ -184,7 +193,11 @@ and prints signoff/pending. The last line of a signoff run is its verdict, and o
 signoff/pending, which holds every row not met yet and every part of the specification not built
 yet.
 
-`.ci/run` took 3048 s (51 min) on this machine (8 cores) for the run quoted above. That run
-ended in SIGNOFF FAIL because the ff_85C_1v95 harvest and the three mismatch samples were not
-yet in signoff/pending, and they were added after it. The harvest benches take 18 to 23
-minutes each and the 80 mismatch runs of single_flip about 4 minutes each.
+`.ci/run` took 4460 s (74 min) on this machine (8 cores) for the run quoted above, with
+other simulations sharing the cores for its first 45 minutes. It ended in SIGNOFF FAIL for the
+main configuration because three of the 80 mismatch runs failed (mismatch_flips and
+mismatch_ratio), which were then added to signoff/pending, and SIGNOFF PASS for flip_path.
+The run was made on commit dceecc7. The commits after it add those pending rows, notes and
+records, the power-up and mode-change benches (which no row uses, so CI does not run them),
+and their known-waveform tests, which `make test` passes. The harvest benches take about
+30 minutes each and the mismatch runs of single_flip 4 to 5 minutes each.
