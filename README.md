@@ -93,7 +93,9 @@ it is not this CI run's.
 ### Power-up and mode changes
 
 These runs are outside CI, at tt_25C_1v80, with every block as its schematic except the
-comparator and flip_switch, which are extracted. Each make target writes its record in
+comparator and flip_switch, which are extracted. They were made while the main configuration still gave flip_switch
+its layout. The make targets now run the main configuration, where flip_switch is its
+schematic, and say so in the record they write. Each make target writes its record in
 doc/records/ with the command that made it. Both decks use the shared whole-block bench and
 turn its VDD, RST_N or EN source into a ramp or pulse with `alter`, so the bench stays as the
 other decks use it.
