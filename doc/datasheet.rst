@@ -134,8 +134,8 @@ specification, with the drawn comparator extracted and every other block on its 
      - mV
 
 A plain diode bridge gives about 13 uW under the same harvester. Under mismatch at
-ss_n40C_1v50, 77 of 80 runs flip once with ratios of 0.626 to 0.628. The other three, and the
-rows not yet met, are listed in signoff/pending.
+ss_n40C_1v50 all 80 runs flip once with ratios of 0.627 to 0.628 (single_flip run after the CI
+run, README). The rows not yet met are listed in signoff/pending.
 
 Layout
 ------

@@ -202,7 +202,7 @@ Late crossing at VSTORE 1.0 V, slow and cold (open)
    clamps before and after the change above. No row judges the lag at 1.0 V, and the bridge's
    pfets were left as they are.
 
-Latches set after a long quiet step at ss_n40C_1v50 (open)
+Latches set after a long quiet step at ss_n40C_1v50
    With the ramped pilot, the drawn comparator and the nfet bridge clamps, the mismatch run of
    single_flip at ss_n40C_1v50 gives one flip in 78 of its 80 runs. Polarity 1 sample 23 and
    polarity -1 sample 32 flip 167 us before the crossing as well as at it (ratios 0.626 at the
@@ -215,9 +215,11 @@ Latches set after a long quiet step at ss_n40C_1v50 (open)
    that fault earlier at three times the run time, and a shorter largest step costs about as
    much, so neither has been tried on the mismatch run yet. Polarity -1 sample 18 shows the same
    start: ON_LX closes at 32.2 us with no clock and stays closed until 252 us, so the bootstrap
-   runs down and the flip at the crossing leaves CP at -0.95 of its voltage. Both mismatch rows
-   stand in the pending list. A next attempt is to hold the pilot for as long as the hold-off
-   runs, which covers the three failing starts at a cost of a few thousand short steps.
+   runs down and the flip at the crossing leaves CP at -0.95 of its voltage. The pilot now also
+   runs at 20 MHz for as long as the hold-off runs (HOLD high and HOLD_CLR low), which covers
+   the three failing starts at a cost of a few thousand short steps. With it the three samples
+   flip once (ratios 0.627 to 0.628), and the whole mismatch run of single_flip at
+   ss_n40C_1v50 gives one flip in each of its 80 runs, with ratios of 0.627 to 0.628.
 
 Second gate set after reset at ss_n40C_1v50
    single_flip at ss_n40C_1v50, CODE 8, polarity -1 and VSTORE 1.4 V counted two flips. At

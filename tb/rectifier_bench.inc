@@ -42,18 +42,18 @@ Rosc osc osc_in 1k
 * start the shorter step in their later state, set before their input moved. The pilot
 * keeps the step near 50 ps while the clock is requested, while DET_P or DET_N is anywhere
 * between the rails, and while HOLD is inside its switching band, and near 1 ns while HOLD
-* sags towards its snap or either comparator's gain node is between its rails, so that no
-* step crosses a decision. Its amplitude follows those nodes through 20 mV ramps, because
-* a pilot switched on at once is itself a step that ngspice rejects, and the retry set the
-* second gate's flop with no clock running. The decks keep their largest step at 200 ns,
-* so that a creeping gain node enters the window before a step can carry it through the
-* decision.
+* sags towards its snap, while the hold-off runs, or while either comparator's gain node is
+* between its rails, so that no step crosses a decision. Its amplitude follows those nodes
+* through 20 mV ramps, because a pilot switched on at once is itself a step that ngspice
+* rejects, and the retry set the second gate's flop with no clock running. The decks keep
+* their largest step at 200 ns, so that a creeping gain node enters the window before a
+* step can carry it through the decision.
 .param lo=0.02 hi={vdd - 0.02} band_lo={0.2*vdd} band_hi={0.8*vdd} edge=0.02
 .func rise(x) {min(1, max(0, x/edge))}
 .func inside(x, a, b) {rise(x - a)*rise(b - x)}
 Bfast fast 0 v = max(max(rise(v(clk_req) - {lo}), inside(v(xdut.hold), {band_lo}, {band_hi})),
 + max(inside(v(xdut.det_p), {lo}, {hi}), inside(v(xdut.det_n), {lo}, {hi})))
-Bslow slow 0 v = max(inside(v(xdut.hold), {lo}, {hi}),
+Bslow slow 0 v = max(max(inside(v(xdut.hold), {lo}, {hi}), rise(v(xdut.hold) - {lo})*rise({vdd/2} - v(xdut.hold_clr))),
 + max(inside(v(xdut.xdetp.c), {lo}, {hi}), inside(v(xdut.xdetn.c), {lo}, {hi})))
 Bpilot pilot 0 v = v(fast)*sin(6.2832e9*time) + (1 - v(fast))*v(slow)*sin(6.2832e7*time)
 Cpilot pilot 0 1p

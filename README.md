@@ -58,8 +58,8 @@ specification's.
 | flip_ratio (at least 0.55) | tt_25C_1v80: 0.6259 to 0.6264; ss_n40C_1v50: 0.6269 to 0.6275; ff_85C_1v95: 0.6138 to 0.6139, met | | comparator extracted, rest schematic |
 | flip_lag (-100 to 100) | tt_25C_1v80: 38.89 to 38.91; ss_n40C_1v50: 58.91 to 58.97; ff_85C_1v95: 25.10 to 30.91, met | us | comparator extracted, rest schematic |
 | supply_current (at most 3) | tt_25C_1v80: 0.653, met | uA | comparator extracted, rest schematic |
-| mismatch_flips (exactly 1) | ss_n40C_1v50, 80 runs: 1 in 78, 2 in polarity 1 sample 23 and polarity -1 sample 32, pending | | comparator extracted, rest schematic |
-| mismatch_ratio (at least 0.45) | ss_n40C_1v50, 80 runs: 0.626 to 0.628 in 79, -0.95 in polarity -1 sample 18, pending | | comparator extracted, rest schematic |
+| mismatch_flips (exactly 1) | ss_n40C_1v50, 80 runs: 1 in 78, 2 in polarity 1 sample 23 and polarity -1 sample 32. With the pilot held through the hold-off (run below): 1 in all 80 | | comparator extracted, rest schematic |
+| mismatch_ratio (at least 0.45) | ss_n40C_1v50, 80 runs: 0.626 to 0.628 in 79, -0.95 in polarity -1 sample 18. With the pilot held through the hold-off: 0.627 to 0.628 in all 80 | | comparator extracted, rest schematic |
 | offset_sigma (at most 3) | tt_25C_1v80, 40 samples: 0.84 in the rectifier's bench (biased by the reference), 0.97 in flip_path's bench (biased through a kit resistor), met | mV | extracted |
 | switch_resistance (at most 12) | ss_n40C_1v50, terminals at 0.1, 0.6 and 1.3 V, both directions: 7.23 to 7.71 extracted (flip_path), 8.36 to 8.45 on the schematic (main configuration), met | Ohm | extracted and schematic |
 | reference_startup (at most 500) | 0 at every corner, met | us | schematic |
@@ -198,8 +198,11 @@ yet.
 `.ci/run` took 4460 s (74 min) on this machine (8 cores) for the run quoted above, with
 other simulations sharing the cores for its first 45 minutes. It ended in SIGNOFF FAIL for the
 main configuration because three of the 80 mismatch runs failed (mismatch_flips and
-mismatch_ratio), which were then added to signoff/pending, and SIGNOFF PASS for flip_path.
-The run was made on commit dceecc7. The commits after it add those pending rows, notes and
-records, the power-up and mode-change benches (which no row uses, so CI does not run them),
+mismatch_ratio), and SIGNOFF PASS for flip_path.
+The run was made on commit dceecc7. After it, the bench's pilot was also held on while the
+hold-off runs, which mends the three failing mismatch runs: `signoff sim
+signoff/biasflip.toml single_flip --corner ss_n40C_1v50 --samples 40 --at polarity=1,-1`
+on 2026-12-23 with that bench gives one flip in each of the 80 runs, with ratios of 0.627 to
+0.628. The other benches have not been run again with that bench. The commits after it add notes and records, the power-up and mode-change benches (which no row uses, so CI does not run them),
 and their known-waveform tests, which `make test` passes. The harvest benches take about
 30 minutes each and the mismatch runs of single_flip 4 to 5 minutes each.
