@@ -81,8 +81,9 @@ define record
 	  start=$$(date +%s); $$command; echo "run time: $$(( $$(date +%s) - start )) s"; } 2>&1 | tee doc/records/$(3).txt
 endef
 
+# RST_N released 2 us after the ramp, while the reference still settles, and 20 us after it
 power-up:
-	$(call record,power-up,power_up -j 1,power_up)
+	$(call record,power-up,power_up --at reset_delay=2u$(comma)20u -j $(JOBS),power_up)
 
 # EN falls 0.8 us into the first flip, then in its hold-off 4 us after the width, at the
 # typical corner's times

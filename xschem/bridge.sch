@@ -6,8 +6,10 @@ S {}
 E {}
 T {gate cross-coupled bridge into the storage node} -300 -420 0 0 0.4 0.4 {}
 T {n-well of both pfets on VSTORE} -300 -380 0 0 0.25 0.25 {}
-T {p1, p2: about 1.4 kOhm at 1.2 V of gate drive,
-so the harvester current drops under 0.1 V} 260 -300 0 0 0.2 0.2 {}
+T {p1, p2: lvt, so that the 1.0 V of gate drive at VSTORE 1.0 V,
+ss, -40 C still turns them on (44 mV at 40 uA, against 0.23 V
+for a standard pfet). L = 1 holds the off leakage to 38 nA
+at ff, 85 C and 1.4 V} 260 -300 0 0 0.2 0.2 {}
 T {n1, n2: about 1.3 kOhm at 1.2 V of gate drive,
 the comparators' sense resistor. L = 0.5 for
 low leakage and a steady resistance over corners} 260 -40 0 0 0.2 0.2 {}
@@ -16,20 +18,20 @@ C {iopin.sym} -300 -320 0 0 {name=p1 lab=INP}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=INN}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=VSTORE}
 C {iopin.sym} -300 -200 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MP1 L=0.5 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -260 0 0 {name=MP1 L=1 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -260 0 0 {name=l1 lab=INN}
 C {lab_pin.sym} 20 -290 0 1 {name=l2 lab=VSTORE}
 C {lab_pin.sym} 20 -230 0 1 {name=l3 lab=INP}
 C {lab_pin.sym} 20 -260 0 1 {name=l4 lab=VSTORE}
-C {sky130_fd_pr/pfet_01v8.sym} 160 -260 0 0 {name=MP2 L=0.5 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -260 0 0 {name=MP2 L=1 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 140 -260 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 180 -290 0 1 {name=l6 lab=VSTORE}
 C {lab_pin.sym} 180 -230 0 1 {name=l7 lab=INN}
