@@ -38,7 +38,7 @@ set rows {
     {n {
         {1.0 nfet {a a_mid} {20 a}}
         {1.03 nfet {b_mid b} {20 a}}
-        {0.5 nfet {c VSS} {5 b}}
+        {0.5 nfet {b c VSS} {0.5 b 2 b}}
         {0.42 nfet {inject VSS OUT} {0.5 c 0.5 c}}
     }}
     {p {
@@ -70,6 +70,18 @@ proc ordered {items} {
     }}} $out]
 }
 
+# b's tracks get an empty slot on their far side. The mirror node a ran beside b across
+# the whole pair, and that coupling cost more delay per fF than b's load to ground.
+proc slots {nets} {
+    set slot 0
+    set out {}
+    foreach net $nets {
+        lappend out $slot
+        incr slot [expr {$net eq "b" ? 2 : 1}]
+    }
+    return $out
+}
+
 # nets and heights of each row
 set row_info {}
 foreach row $rows {
@@ -94,8 +106,8 @@ set group_bottom(n) 0.0
 set tap_bars {}
 foreach info $row_info {
     lassign $info kind sd_nets gate_nets height
-    set gate_extent [expr {$first_gate_track + ([llength $gate_nets] - 1) * $track_pitch + $track_half}]
-    set sd_extent [expr {$height + $first_sd_track + ([llength $sd_nets] - 1) * $track_pitch + $track_half}]
+    set gate_extent [expr {$first_gate_track + [lindex [slots $gate_nets] end] * $track_pitch + $track_half}]
+    set sd_extent [expr {$height + $first_sd_track + [lindex [slots $sd_nets] end] * $track_pitch + $track_half}]
     if {$previous_kind ne "" && $previous_kind ne $kind} {
         set group_top($previous_kind) $y_cursor
         set y_cursor [expr {$y_cursor + 2 * $ring_margin + 4.0}]
@@ -210,8 +222,8 @@ rect nwell [expr {$ring_left - 0.2}] [expr {$ring_bottom(p) - 0.2}] [expr {$ring
 set tracks {}
 foreach info $row_info y $base index [lsearch -all $row_info *] {
     lassign $info kind sd_nets gate_nets height
-    foreach net $sd_nets rank [lsearch -all $sd_nets *] {
-        set track_y [expr {$y + $height + $first_sd_track + $rank * $track_pitch}]
+    foreach net $sd_nets slot [slots $sd_nets] {
+        set track_y [expr {$y + $height + $first_sd_track + $slot * $track_pitch}]
         set xs {}
         foreach terminal $sd_terminals {
             lassign $terminal row terminal_net xc yb
@@ -223,8 +235,8 @@ foreach info $row_info y $base index [lsearch -all $row_info *] {
         }
         lappend tracks [list $net $kind $track_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    foreach net $gate_nets rank [lsearch -all $gate_nets *] {
-        set track_y [expr {$y - $first_gate_track - $rank * $track_pitch}]
+    foreach net $gate_nets slot [slots $gate_nets] {
+        set track_y [expr {$y - $first_gate_track - $slot * $track_pitch}]
         set xs {}
         foreach terminal $gate_terminals {
             lassign $terminal row terminal_net xg yb
