@@ -38,7 +38,8 @@ set rows {
     {n {
         {1.0 nfet {a a_mid} {20 a}}
         {1.03 nfet {b_mid b} {20 a}}
-        {0.5 nfet {b c VSS} {0.5 b 2 b}}
+        {0.42 nfet {b c} {4 b}}
+        {1 nfet {c VSS} {0.5 b}}
         {0.42 nfet {inject VSS OUT} {0.5 c 0.5 c}}
     }}
     {p {

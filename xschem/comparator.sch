@@ -91,7 +91,7 @@ C {lab_pin.sym} 920 120 0 1 {name=l34 lab=b_mid}
 C {lab_pin.sym} 920 180 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 920 150 0 1 {name=l36 lab=VSS}
 T {lower half of the M8 stack} 1010 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M10 L=2 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -99,8 +99,8 @@ C {lab_pin.sym} 1480 0 0 0 {name=l37 lab=b}
 C {lab_pin.sym} 1520 -30 0 1 {name=l38 lab=c}
 C {lab_pin.sym} 1520 30 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l40 lab=VSS}
-T {small, keeps b fast: its offset is divided by the gain at b. L 2, not 5: less gate on b and a lower trip level} 1610 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=M19 L=0.5 W=0.5 nf=1 mult=1
+T {small gate on b, its offset is divided by the gain at b. W/L of 2 sinks the clamp current with c under 15 mV, below the step pilot's window} 1610 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=M19 L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 2280 0 0 0 {name=l73 lab=b}
 C {lab_pin.sym} 2320 -30 0 1 {name=l74 lab=b}
 C {lab_pin.sym} 2320 30 0 1 {name=l75 lab=c}
 C {lab_pin.sym} 2320 0 0 1 {name=l76 lab=VSS}
-T {clamp, holds b a threshold above c while OUT is high, so a kick leaves less to slew back} 2410 -10 0 0 0.2 0.2 {}
+T {clamp, holds b near 0.7 V while OUT is high, so a kick leaves less to slew back. Long and narrow so that M10 outweighs it} 2410 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -250 0 0 {name=M11 L=16 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
