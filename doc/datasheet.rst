@@ -147,12 +147,12 @@ hold-off and sequencer are simulated from their schematics and the kit's cells.
 
 .. figure:: comparator_layout.png
 
-   Comparator, 71.4 x 60.4 um, from build/layout/comparator.gds (``make layout-png``)
+   Comparator, 71.4 x 63.6 um, from build/layout/comparator.gds (``make layout-png``)
 
 The comparator's input pair has six fingers of 5 um by 4 um on each side, interdigitated in
 one row with a dummy finger at each end. The two stacks of the load mirror form a
-cross-quad. Extraction gives 514 fF of wiring capacitance, of which 15 fF is on the first
-stage's output.
+cross-quad. Extraction gives 528 fF of wiring capacitance, of which 15.6 fF is on the first
+stage's output. Each metal2 track of that node has an empty track beside it.
 
 .. figure:: flip_switch_layout.png
 

@@ -240,17 +240,66 @@ Repeated flip after a long width at VSTORE 1.0 V (open)
    error when the first flip starts less than 50 us before the record's end, so such a run fails
    instead of passing.
 
-Drawn comparator slower than its schematic (open)
-   The extracted comparator decides in 7.3 us on the 100 uV/us ramp at tt_25C_1v80 (4.4 us on
-   the schematic) and recovers from the kicks in 3.60 us at tt_25C_1v80, 3.09 us at
+Drawn comparator slower than its schematic
+   The extracted comparator decided in 7.3 us on the 100 uV/us ramp at tt_25C_1v80 (4.4 us on
+   the schematic) and recovered from the kicks in 3.60 us at tt_25C_1v80, 3.09 us at
    ss_n40C_1v50 and 2.90 us at ff_85C_1v95 (2.35 to 2.73 us on the schematic), against 3 us.
-   Removing the wiring capacitance of the gain node b from the extracted netlist brings the
-   delay back to about 4.9 us. Any capacitance from b to the second stage's output c is
-   multiplied by that stage's gain, so b's wires were moved next to its own rows and away
-   from c, which took b from 20 to 15 fF. The rest is the 36 um wire across the input pair.
-   The dummies at the pair's ends are tied to the tail and add 0.35 pF there. The
-   comparator_recovery row stands in the pending list. The offset (0.84 mV sigma over 40
-   samples at tt_25C_1v80, extracted) and the flip lag are not at risk.
+   The slow case is the return from 2.2 V to -5 mV. While OUT is high the pair pulls the gain
+   node b up to the tail, about 1.0 V, and with 5 mV of overdrive b then slews back to the
+   second stage's trip point at about 15 nA. Removing b's wiring capacitance from the
+   extracted netlist brings the delay back to 5.0 us but the recovery only to 2.94 us, so
+   wiring alone could not give margin. Any capacitance from b to the second stage's output c
+   is multiplied by that stage's gain. Every attempt was run with comparator_offset on the
+   extracted layout.
+
+   1. b's wires were moved next to its own rows and away from c, which took b from 20 to
+      15 fF.
+   2. An nfet clamp from b to c (W 0.5 um, L 0.5 um, gate on b) holds b about a threshold
+      above c while OUT is high and is off while c is high. Recovery 1.73 us and delay
+      7.55 us at tt_25C_1v80.
+   3. Each metal2 track of b was given an empty track on its far side, which took the
+      coupling from b to the mirror node a from 3.6 to 2.2 fF. Recovery 1.91 us and delay
+      7.30 us at tt_25C_1v80.
+   4. M10 was shortened from 5 to 2 um, which lowers b's trip level. Recovery 1.50, 2.02 and
+      1.05 us and delay 6.31, 7.69 and 4.92 us at tt_25C_1v80, ss_n40C_1v50 and
+      ff_85C_1v95. The clamp's current then flowed through M10 and held c at 58 to 74 mV while
+      OUT was high. That is inside the window of the whole-block benches' time-step pilot
+      (20 mV from either rail), which would hold those benches at 1 ns steps for half of every
+      cycle, so this version was dropped without a whole-block run. A clamp returned to an
+      added inverter on OUT instead of c was tried on the netlist and oscillated near the
+      downward trip point, because it stays on until OUT falls.
+   5. The clamp is now long and narrow (W 0.42 um, L 4 um) and M10 has a W/L of 2 (W 1 um,
+      L 0.5 um), so M10 outweighs the clamp and c stays at 9.7 to 12.7 mV while OUT is high.
+      The comparator_recovery row is met at all three corners.
+
+   The figures of attempt 5 against the layout before attempt 2:
+
+   ===========================  ==============  ==============  ==============
+   Figure                       tt_25C_1v80     ss_n40C_1v50    ff_85C_1v95
+   ===========================  ==============  ==============  ==============
+   recovery_us (at most 3)      1.85 (3.60)     2.15 (3.09)     1.76 (2.90)
+   delay_us                     6.36 (7.29)     7.89 (8.74)     4.87 (5.89)
+   trip_up_mv                   1.94 (2.11)     1.91 (2.05)     1.75 (1.97)
+   trip_down_mv                 -1.28 (-1.49)   -0.61 (-0.82)   -1.81 (-2.09)
+   supply at IN = 1.4 V (uA)    0.35 (0.15)     0.26 (0.11)     0.45 (0.20)
+   ===========================  ==============  ==============  ==============
+
+   The clamp also removes the slew that lagged the downward trip on the 20 uV/us ramp, so the
+   hysteresis is 2.52 to 3.56 mV. It was 4.06 mV at ff_85C_1v95 before, over the 4 mV of the
+   architecture. Because b no longer reaches the tail, the pair stays in saturation while OUT
+   is high and the comparator draws its whole bias there, 0.19 uA more at typical. Its largest
+   figure in the bench, just below the trip point, is unchanged (0.35 uA at typical). Each
+   comparator sees a high input for about half of every cycle, so the controller's supply
+   current is expected to rise by about 0.2 uA at typical, which the whole-block benches have
+   not yet measured. Extraction gives b 15.6 fF of wiring, and the layout is 71.4 by 63.6 um.
+
+   Under mismatch at tt_25C_1v80 (comparator_offset, two draws of 40 samples, seeds 1 and 2)
+   recovery is 1.52 to 2.29 us, delay 5.99 to 6.83 us and hysteresis 3.03 to 3.38 mV. One draw
+   of the layout before attempt 2 gave 3.20 to 4.41 us, 6.99 to 7.77 us and 3.48 to 3.74 mV.
+   Offset sigma is 1.06 and 0.80 mV in the two draws, against 0.84 mV before, and 1.04 mV in
+   flip_path's bench (0.97 mV before). The layout change reorders the extracted devices, so
+   the samples are new draws (their offsets correlate at 0.03 with the earlier ones), and the
+   difference is within the spread of 40 samples. The input pair is unchanged.
 
 Extracted flip switch in the whole-block benches (open)
    With the drawn flip_switch in place of its schematic, single_flip at typical takes about

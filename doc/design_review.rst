@@ -114,9 +114,9 @@ Second round: widths far from the half period
      - Serious
      - Comparator recovery within 3 us, and the clockless hold-off blanks arming for at least
        3 us
-     - ``comparator_offset`` recovery_us (row comparator_recovery, pending for the drawn
-       comparator at tt_25C_1v80 and ss_n40C_1v50), ``holdoff`` hold_us, ``sequencer_bench``
-       row sequencer_blanking, and row off_tune_flips: one flip at VSTORE 1.2 and 1.4 V, a
+     - ``comparator_offset`` recovery_us (row comparator_recovery), ``holdoff`` hold_us,
+       ``sequencer_bench`` row sequencer_blanking, and row off_tune_flips: one flip at
+       VSTORE 1.2 and 1.4 V, a
        second flip at ss_n40C_1v50, VSTORE 1.0 V, CODE 15 (pending)
    * - 14
      - The model's CODE curve with a fixed ratio
