@@ -301,6 +301,11 @@ Drawn comparator slower than its schematic
    the samples are new draws (their offsets correlate at 0.03 with the earlier ones), and the
    difference is within the spread of 40 samples. The input pair is unchanged.
 
+   At the other corners of tb/crossings.toml (ff_85C_1v50, ss_n40C_1v50 with passives low,
+   ff_85C_1v95 with passives high) recovery is 1.81, 1.79 and 2.16 us (2.78, 3.09 and 3.82 us
+   before), delay 4.86, 6.44 and 6.02 us, hysteresis 3.61, 2.34 and 3.76 mV, and c stays under
+   13 mV while OUT is high.
+
 Extracted flip switch in the whole-block benches (open)
    With the drawn flip_switch in place of its schematic, single_flip at typical takes about
    7 minutes instead of 3.5, one at ss_n40C_1v50 more than 14 minutes, and harvest at
