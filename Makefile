@@ -7,7 +7,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists sequencer layout layout-png sequencer-bench en-low power-up mode-change crossings test clean
+.PHONY: all netlists sequencer layout layout-png sequencer-bench en-low power-up mode-change crossings model-codes model-curves test clean
 
 all: netlists sequencer layout
 
@@ -89,6 +89,14 @@ power-up:
 # typical corner's times
 mode-change:
 	$(call record,mode-change,mode_change --at en_fall=240.1u$(comma)245u -j $(JOBS),mode_change)
+
+# model against transistor harvest runs at typical, every code of the comparison
+model-codes:
+	$(call record,model-codes,model --at code=0$(comma)4$(comma)8$(comma)12$(comma)15 -j $(JOBS),model_codes)
+
+# long model records for the datasheet's curves, from the CODE 8 line of model-codes
+model-curves:
+	python3 scripts/model_curves.py
 
 CROSSING_CORNERS := ss_n40C_1v50,ff_85C_1v50,ss_n40C_1v50_passives_low,ff_85C_1v95_passives_high
 

@@ -82,14 +82,17 @@ module model_bench;
 
     always @(negedge closed) begin
         if (ratio_pending) begin
+            // the model hands the current to the diode or the clamps on its next step
+            #(2.0);
             wait (!dut.diode_on && !dut.clamps_on);
             cp_after = dut.v_cp;
             ratio_pending = 1'b0;
         end
     end
 
-    // power into the storage over whole cycles from the first flip. The harvest bench
-    // starts its window 1 us earlier, when the bridge carries a few pC at most.
+    // power into the storage over whole cycles from the first flip. The window ends 1 us
+    // early, as the harvest bench's starts 1 us before the flip, so the flip after it is
+    // left out; the bridge carries a few pC at most in that microsecond.
     real start, stop, q_start, q_stop;
     integer window_flips;
 
@@ -105,7 +108,7 @@ module model_bench;
         start = $realtime;
         q_start = dut.q_store;
         window_flips = flips - (SETTLE_CYCLES == 0 ? 1 : 0);
-        #(CYCLES * 2.0 * HALF_CYCLE);
+        #(CYCLES * 2.0 * HALF_CYCLE - 1.0e3);
         stop = $realtime;
         q_stop = dut.q_store;
         window_flips = flips - window_flips;

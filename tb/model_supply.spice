@@ -1,0 +1,16 @@
+controller supply current between flips, for the real-number model
+.include build/xschem/biasflip_rectifier.spice
+.param t0=300u polarity=1 code=8 en=1
+.include tb/rectifier_bench.inc
+
+.save i(vidd)
+
+.control
+set num_threads=1
+option method=gear
+tran 20n 150u 0 200n
+meas tran supply_avg avg i(vidd) from=100u to=150u
+let supply_ua = 1e6 * supply_avg
+echo "supply_ua = $&supply_ua"
+.endc
+.end
