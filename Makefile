@@ -7,7 +7,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists sequencer layout layout-png sequencer-bench en-low power-up mode-change crossings model-codes model-curves test clean
+.PHONY: all netlists sequencer layout layout-png sequencer-bench en-low power-up mode-change crossings model-codes model-curves flip-waveform test clean
 
 all: netlists sequencer layout
 
@@ -97,6 +97,11 @@ model-codes:
 # long model records for the datasheet's curves, from the CODE 8 line of model-codes
 model-curves:
 	python3 scripts/model_curves.py
+
+# one flip of a transistor run for the datasheet
+flip-waveform:
+	signoff sim signoff/biasflip.toml single_flip --corner tt_25C_1v80 --samples 0 --out build/records/flip_waveform
+	python3 scripts/flip_waveform.py
 
 CROSSING_CORNERS := ss_n40C_1v50,ff_85C_1v50,ss_n40C_1v50_passives_low,ff_85C_1v95_passives_high
 
