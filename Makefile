@@ -7,7 +7,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists sequencer layout layout-png sequencer-bench en-low power-up mode-change crossings test clean
+.PHONY: all netlists sequencer layout layout-png sequencer-bench reset-test en-low power-up mode-change crossings test clean
 
 all: netlists sequencer layout
 
@@ -52,6 +52,16 @@ sequencer-bench:
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/sim/sequencer_bench.vvp \
 	  tb/sequencer_bench.sv rtl/flip_sequencer.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n build/sim/sequencer_bench.vvp
+
+# the synthesised netlist from power-up, with the kit's functional cell models
+SEQUENCER_NETLIST ?= build/rtl/flip_sequencer.v
+RESET_TEST_DIR ?= build/sim
+
+reset-test: $(SEQUENCER_NETLIST)
+	@mkdir -p $(RESET_TEST_DIR)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(RESET_TEST_DIR)/reset_test.vvp \
+	  tb/reset_test.sv $(SEQUENCER_NETLIST) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n $(RESET_TEST_DIR)/reset_test.vvp
 
 test:
 	python3 -m pytest -q tests

@@ -1,0 +1,11 @@
+module flip_sequencer(CLK, EN, DET_P, DET_N, HOLD, CODE, RST_N, ON_LX, ON_INN, HOLD_CLR, CLK_REQ);
+  input CLK, EN, DET_P, DET_N, HOLD, RST_N;
+  input [3:0] CODE;
+  output ON_LX, ON_INN, HOLD_CLR, CLK_REQ;
+  wire low, stale;
+  sky130_fd_sc_hd__conb_1 tie (.LO(low));
+  sky130_fd_sc_hd__dfxtp_1 flop (.CLK(CLK), .D(DET_P), .Q(stale));
+  sky130_fd_sc_hd__and2_1 lx (.A(RST_N), .B(stale), .X(ON_LX));
+  sky130_fd_sc_hd__clkinv_1 stop (.A(RST_N), .Y(HOLD_CLR));
+  sky130_fd_sc_hd__buf_1 inn (.A(low), .X(ON_INN));
+endmodule
