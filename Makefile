@@ -7,7 +7,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists sequencer layout layout-png sequencer-bench reset-test en-low power-up mode-change crossings test clean
+.PHONY: all netlists sequencer layout layout-png sequencer-bench reset-test flow en-low power-up mode-change crossings test clean
 
 all: netlists sequencer layout
 
@@ -62,6 +62,10 @@ reset-test: $(SEQUENCER_NETLIST)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(RESET_TEST_DIR)/reset_test.vvp \
 	  tb/reset_test.sv $(SEQUENCER_NETLIST) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n $(RESET_TEST_DIR)/reset_test.vvp
+
+# routed through the kit's stock flow, then timed at the slow and fast corners
+flow:
+	flow/run.sh
 
 test:
 	python3 -m pytest -q tests
