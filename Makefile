@@ -112,9 +112,10 @@ model-codes:
 model-curves:
 	python3 scripts/model_curves.py
 
-# one flip of a transistor run for the datasheet
+# one flip of a transistor run for the datasheet, from the CODE 8 case of the project's
+# single_flip rows. Those rows are judged at ss_n40C_1v50 only, so a miss here does not stop it.
 flip-waveform:
-	signoff sim signoff/biasflip.toml single_flip --corner tt_25C_1v80 --samples 0 --out build/records/flip_waveform
+	-signoff sim signoff/biasflip.toml single_flip --corner tt_25C_1v80 --samples 0 --out build/records/flip_waveform
 	python3 scripts/flip_waveform.py
 
 CROSSING_CORNERS := ss_n40C_1v50,ff_85C_1v50,ss_n40C_1v50_passives_low,ff_85C_1v95_passives_high

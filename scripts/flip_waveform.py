@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 RECORD = "build/records/flip_waveform"
-RUN = os.path.join(RECORD, "spec/single_flip/tt_25C_1v80")
+RUN = os.path.join(RECORD, "spec/single_flip/tt_25C_1v80_code_8_polarity_1_vstore_1.4")
 SIGNALS = ["v(inp)", "v(inn)", "v(lx)", "v(xdut.on_lx)", "v(xdut.on_inn)"]
 
 
@@ -54,7 +54,7 @@ def main():
     top.set_ylabel("V")
     top.legend(fontsize=7)
     top.grid(alpha=0.3)
-    top.set_title("tt_25C_1v80, CODE 8, VSTORE 1.2 V, comparator extracted,\nother blocks schematic (make flip-waveform)", fontsize=9)
+    top.set_title("tt_25C_1v80, CODE 8, VSTORE 1.4 V, comparator extracted,\nother blocks schematic (make flip-waveform)", fontsize=9)
     bottom.plot(micro, [columns[4][i] for i in window], label="ON_LX")
     bottom.plot(micro, [columns[5][i] for i in window], label="ON_INN", linestyle="--")
     bottom.set_xlabel("time from the first gate (us)")
