@@ -106,9 +106,9 @@ mode-change:
 
 # model against transistor harvest runs at typical, every code of the comparison
 model-codes:
-	$(call record,model-codes,model --at code=0$(comma)4$(comma)8$(comma)12$(comma)15 -j $(JOBS),model_codes)
+	$(call record,model-codes,model --at code=0$(comma)4$(comma)12$(comma)15 -j $(JOBS),model_codes)
 
-# long model records for the datasheet's curves, from the CODE 8 line of model-codes
+# long model records for the datasheet's curves, with the parameters of model-codes
 model-curves:
 	python3 scripts/model_curves.py
 

@@ -329,3 +329,36 @@ Extracted flip switch in the whole-block benches (open)
    level shifters' latch nodes carry 22 to 31 fF of wiring against their weak pull-ups.
    At typical the extracted switch gives one flip per polarity with ratios of 0.652, against
    0.627 on the schematic, as its resistance is lower.
+   A redraw with fewer, wider fingers (12 of 20 um a switch device), 8,000 um2 of bootstrap
+   gate with 12 MIM units, hold resistors moved out of the deep n-well and shorter latch
+   devices in the level shifters was tried on its own. It met the drawn cell's budgets
+   (extracted sag 4.63 to 4.92 %, gates on in 5.0 to 15.3 ns and off in 1.9 to 4.5 ns, ron
+   7.09 to 7.86 Ohm, flip_path ending SIGNOFF PASS) and cut the extracted devices from 241 to
+   182. single_flip at ss_n40C_1v50 (CODE 8, polarity 1, VSTORE 1.4 V) still took 980 s
+   against 288 s on the schematic, with about three times the Newton iterations a step and
+   steps down to 0.1 ps between 230 and 260 us, after the flip. At typical the two decks take
+   the same steps, and the extra time is in loading the matrix of the per-finger devices.
+   The node that slows the iterations after the flip was not found, and with the well diode
+   area it took from the drawing the schematic would also lose well capacitance, so the
+   redraw was not taken into the product. The entry stays open.
+
+Switch gates unknown from power-up until the first hold-off
+   The reset test in Icarus runs the synthesised sequencer with the kit's cell models from
+   power-up with RST_N low. It found ON_INN unknown after reset and the hold-off, because the
+   polarity flop had no reset. The flop is now cleared with the late device's flop, when HOLD
+   and HOLD_CLR are both low, so neither gate can be on and the polarity is still kept
+   through a reset in a flip. ON_LX and ON_INN remain unknown while RST_N is low at power-up,
+   because the late flop is released only by the hold-off, and a reset must not open the
+   switch against the ring's current. The reset test therefore judges the outputs once the
+   first hold-off after RST_N has ended, which is the end of reset for this block. A power-on
+   reset of the late flop would remove it, and is not built.
+
+Real-number model against the transistors
+   At tt_25C_1v80 the model bench measures a loop resistance of 12.5 Ohm from the flip ratio
+   of 0.628 at CODE 8, a bridge drop of 49 mV at 20 uA, a detection delay of 22.4 us and
+   0.634 uA of supply, and the model gives 25.55 uW against 25.64 uW from the transistor
+   harvest (0.36 %). At CODE 0 the model ends the short width through the body diode and
+   reaches a ratio of 0.27, while single_flip on the transistors reaches -0.08 (CP stops near
+   zero), so the model's power at codes far below the half period is optimistic. The
+   comparison at CODE 0, 4, 12 and 15 is the model-codes record.
+
