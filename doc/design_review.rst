@@ -106,24 +106,25 @@ Second round: widths far from the half period
      - Two gates. The device whose body diode carries the ring's current opens first. LX is
        clamped to VSS and VSTORE
      - ``single_flip`` at CODE 0 and 15, both polarities, VSTORE 1.0 and 1.4 V, rows
-       off_tune_flips, off_tune_pin_low and off_tune_pin_high at ss_n40C_1v50. At VSTORE 1.4 V
-       LX stays within -0.73 V and VSTORE + 0.72 V. The runs at VSTORE 1.0 V are pending
-       (late crossing, design notes)
+       off_tune_flips, off_tune_pin_low and off_tune_pin_high at ss_n40C_1v50. With the lvt
+       bridge pfets every case flips once and the pins stay within -0.73 V and VSTORE + 0.72 V
+       (single_flip run of 2026-12-23, design notes)
    * - 13
      - CODE 0: a comparator recovering from a kick arms itself after 8 edges and flips again
      - Serious
      - Comparator recovery within 3 us, and the clockless hold-off blanks arming for at least
        3 us
      - ``comparator_offset`` recovery_us (row comparator_recovery), ``holdoff`` hold_us,
-       ``sequencer_bench`` row sequencer_blanking, and row off_tune_flips: one flip at
-       VSTORE 1.2 and 1.4 V, a
-       second flip at ss_n40C_1v50, VSTORE 1.0 V, CODE 15 (pending)
+       ``sequencer_bench`` row sequencer_blanking, and row off_tune_flips: one flip in every
+       case, VSTORE 1.0 V included once the bridge's lvt pfets removed the late crossing.
+       The drawn comparator recovers in 1.76 to 2.15 us at the three corners
    * - 14
      - The model's CODE curve with a fixed ratio
      - Serious
      - The model rings CP for the coded width and keeps the latch state
-     - Not yet built. The model's description holds the rule, and its comparison with the
-       transistors at CODE 0, 4, 12 and 15 stands in the pending list (model)
+     - ``model`` bench (row model_agreement at CODE 8), and ``make model-codes``, which
+       compares model and transistor power at CODE 0, 4, 12 and 15 at typical
+       (doc/records/model_codes.txt)
    * - 15
      - Inductor return current through INP and INN after a kick
      - Serious
