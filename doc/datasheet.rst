@@ -11,6 +11,28 @@ Circuits for Piezoelectric Energy Harvesting*, section 2.2.4, whose harvester mo
 benches use. The bridge is the gate cross-coupled stage of *A 0.18 um CMOS voltage multiplier
 arrangement for RF energy harvesting*, section 2.1.
 
+The block, with the parts outside it that the benches model:
+
+.. code-block:: text
+
+               L 22 uH (external)
+      INP o---/\/\/\---o LX
+          |              |
+          |       +------+--------+ ON_LX, ON_INN +------------------+
+          |       | flip_switch   |<--------------| flip_sequencer   |<-- CODE[3:0], EN, RST_N
+          |       | bootstrapped  |               | sky130_fd_sc_hd  |<-- CLK (gated 10 MHz)
+          |       | 2 x lvt NMOS  |   +---------+ |                  |--> CLK_REQ
+          |       | LX clamps     |   | holdoff |<-HOLD_CLR          |
+          |       +------+--------+   |         |--HOLD------------->|
+          |              |            +---------+ +------------------+
+      INN o--------------+                          ^          ^
+          |                                  DET_P  |          | DET_N
+   +------+-------------+    INP ----->[comparator]-+          +-[comparator]<----- INN
+   | bridge, clamps     |                    |  IBIAS              | IBIAS
+   +------+-------------+               [ reference (beta multiplier) ]
+          |
+       VSTORE (10 uF outside)
+
 Pins
 ----
 
@@ -66,6 +88,74 @@ Pins
      - VDD logic
      - asynchronous reset, active low
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - VDD
+     - 1.5 V
+     - 1.8 V
+     - 1.95 V
+   * - VSTORE, held by the chip's storage
+     - 1.0 V
+     - 1.2 V
+     - 1.4 V
+   * - Temperature
+     - -40 C
+     - 25 C
+     - 85 C
+   * - CLK while CLK_REQ is high
+     -
+     - 10 MHz
+     -
+   * - Harvester (bench model): current at 225 Hz with CP = 12 nF and RP = 600 kOhm
+     -
+     - 40.7 uA
+     -
+   * - External inductor, Q of 10 at 310 kHz
+     -
+     - 22 uH
+     -
+   * - CODE, for a half period of 8 + CODE clock cycles
+     - 0
+     - 8
+     - 15
+
+Absolute maximum ratings
+------------------------
+
+Every device is a 1.8 V (thin-oxide) device of the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Minimum
+     - Maximum
+   * - VDD, VSTORE
+     - -0.3 V
+     - 1.95 V
+   * - CLK, CODE, EN, RST_N
+     - -0.3 V
+     - VDD + 0.3 V
+   * - INP, INN, LX, steady
+     - VSS - 0.3 V
+     - VSTORE + 0.2 V
+   * - INP, INN, LX, clamped after a width longer than the half period, 26 mA for under 0.2 us
+     - VSS - 0.8 V
+     - VSTORE + 0.8 V
+   * - Clamp current into INP, INN or LX
+     -
+     - 26 mA
+
 Operation
 ---------
 
@@ -80,62 +170,205 @@ both comparators disarmed for at least 3 us more, after which the second gate op
 comparator is armed by its own falling edge after the hold-off, so exactly one flip is made
 at each crossing. After a reset, or when EN rises, the hold-off runs first.
 
-Performance
------------
+Electrical characteristics
+--------------------------
 
-Figures from the CI run of 2026-12-23 (README), VSTORE 1.2 V, CODE 8, the harvester of the
-specification, with the drawn comparator extracted and every other block on its schematic.
+VSTORE 1.2 V, CODE 8 and the bench harvester unless stated. Minimum and maximum are over the
+three corners tt_25C_1v80, ss_n40C_1v50 and ff_85C_1v95 (a single value where a row names one
+corner). The source says whether a figure comes from the schematic, the extracted layout or
+the model. In the whole-block benches the comparator is extracted and every other block is its
+schematic. Runs: *CI harvest* is the harvest bench of the `.ci/run` of f48788f on a clean clone
+(2026-12-23), *model bench* the model-codes record (doc/records/model_codes.txt), *flip_path*
+``signoff run signoff/flip_path.toml`` on 2026-12-23, and the dated runs are ``signoff sim``
+runs of that day.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 14 12 12
+   :widths: 30 10 10 10 10 8 22
 
-   * - Figure
-     - tt_25C_1v80
-     - ss_n40C_1v50
-     - ff_85C_1v95
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
      - Limit
      - Unit
+     - Source, run
    * - Power into the storage node
-     - 25.62
-     - 25.61
-     - 25.27
+     -
+     - 25.65
+     -
      - at least 22
      - uW
+     - schematic, CI harvest at tt_25C_1v80. At ss_n40C_1v50 the same run gave 10.93 with the fourth crossing not flipped, and ff_85C_1v95 timed out (see Limits of use)
    * - Flip ratio
-     - 0.626
-     - 0.627
-     - 0.614
+     - 0.6283
+     - 0.6285
+     - 0.6289
      - at least 0.55
      -
+     - schematic, CI harvest at tt_25C_1v80 and ss_n40C_1v50
    * - Flip lag from the current's zero
-     - 38.9
-     - 58.9 to 59.0
-     - 25.1 to 30.9
+     - 19.66
+     - 19.66
+     - 21.04
      - within 100
      - us
-   * - Controller supply current
-     - 0.65
-     - 0.49
-     - 1.29
-     - at most 3 (typical)
-     - uA
-   * - Switch resistance, extracted
+     - schematic, CI harvest at tt_25C_1v80 and ss_n40C_1v50
+   * - Controller supply current, one cycle
      -
-     - 7.23 to 7.71
-     -
-     - at most 12
-     - Ohm
-   * - Comparator offset sigma, extracted
      - 0.84
      -
+     - at most 3
+     - uA
+     - schematic, CI harvest at tt_25C_1v80
+   * - Switch resistance, terminals at 0.1 to 1.3 V, ss_n40C_1v50
+     - 7.23
+     -
+     - 7.71
+     - at most 12
+     - Ohm
+     - extracted, flip_path
+   * - Comparator offset sigma, 40 samples
+     -
+     - 1.04
      -
      - at most 3
      - mV
+     - extracted, flip_path at tt_25C_1v80
+   * - Comparator recovery after a clamp
+     - 1.76
+     - 1.85
+     - 2.15
+     - at most 3
+     - us
+     - extracted, comparator_offset at each corner, 2026-12-23
+   * - Comparator decision delay, 100 uV/us ramp
+     - 4.87
+     - 6.36
+     - 7.89
+     -
+     - us
+     - extracted, comparator_offset, 2026-12-23
+   * - Comparator hysteresis
+     - 2.52
+     - 3.22
+     - 3.56
+     -
+     - mV
+     - extracted, comparator_offset, 2026-12-23
+   * - Pins at CODE 0 and 15, VSTORE 1.0 and 1.4 V
+     - -0.73
+     -
+     - VSTORE + 0.72
+     - VSS - 0.8 to VSTORE + 0.8
+     - V
+     - schematic, single_flip at ss_n40C_1v50, 2026-12-23
+   * - Largest switch device voltage over VDD, CODE 0 and 8
+     - 0.033
+     -
+     - 0.065
+     - at most 0
+     - V
+     - schematic, single_flip at ss_n40C_1v50, 2026-12-23 (pending)
+   * - Model power against transistors, CODE 0 to 15
+     - 0.20
+     - 0.36
+     - 0.43
+     - at most 10 (CODE 8)
+     - %
+     - model and schematic, model bench at tt_25C_1v80
+   * - Sequencer flow slack, setup / hold
+     -
+     - 54.07 / 0.194
+     -
+     - at least 0
+     - ns
+     - routed netlist, flow at ss_n40C_1v44 and ff_n40C_1v95, 5 % derate
 
-A plain diode bridge gives about 13 uW under the same harvester. Under mismatch at
-ss_n40C_1v50 all 80 runs flip once with ratios of 0.627 to 0.628 (single_flip run after the CI
-run, README). The rows not yet met are listed in signoff/pending.
+A plain diode bridge gives about 13 uW under the same harvester. With EN low no flip is made,
+the bridge stays latched and the storage feeds RP, about -1.4 uW (``make en-low``, an earlier
+bridge, doc/records/en_low.txt).
+
+Curves
+------
+
+.. figure:: power_vs_vstore.png
+
+   Power into the storage node against VSTORE for five codes. Model, with the parameters
+   that the model bench measured at tt_25C_1v80 and VSTORE 1.2 V (``make model-curves``,
+   doc/records/model_curves.txt).
+
+.. figure:: power_vs_code.png
+
+   Power into the storage node against CODE at VSTORE 1.2 V. Model, same parameters and run.
+
+.. figure:: flip_waveform.png
+
+   One flip on the transistors: CP's voltage is reversed in one half period of the ring and
+   the diode-side gate (ON_INN here) opens at the end of the width. Schematic, comparator
+   extracted, single_flip at tt_25C_1v80, CODE 8, VSTORE 1.4 V (``make flip-waveform``).
+
+Model and transistors
+---------------------
+
+The model bench measures, at tt_25C_1v80, a loop resistance of 12.50 Ohm from the flip
+ratio at CODE 8, a bridge drop of 49 mV at 20 uA, a detection delay of 22.4 us and a supply
+current of 0.634 uA, then compares the model's power with one transistor harvest at the
+code asked (``make model-codes``, doc/records/model_codes.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CODE
+     - Transistors (uW)
+     - Model (uW)
+     - Error
+   * - 0
+     - 22.89
+     - 22.98
+     - 0.37 %
+   * - 4
+     - 24.87
+     - 24.82
+     - 0.21 %
+   * - 8
+     - 25.64
+     - 25.55
+     - 0.36 %
+   * - 12
+     - 24.54
+     - 24.49
+     - 0.20 %
+   * - 15
+     - 22.49
+     - 22.58
+     - 0.43 %
+
+The CODE 8 line is a run of the model bench alone on the same day, with the same netlists. At
+CODE 0 the model ends the ring through the body diode with a ratio of 0.27 while the
+transistors leave CP near zero, yet the powers agree within 0.4 %.
+
+Application notes
+-----------------
+
+**Choosing CODE.** The flip should last one half period of the ring of CP with the inductor,
+pi * sqrt(L * CP), which is 1.61 us for 22 uH and 12 nF. The width is (8 + CODE) periods of
+CLK, so CODE = round(pi * sqrt(L * CP) * f_CLK) - 8, kept within 0 to 15. For another
+inductor or harvester capacitance the half period moves as the square root of either, and a
+code that falls outside 0 to 15 needs another inductor.
+
+**A code away from the half period.** A shorter width ends the ring through the body diode of
+the device that opens first, which loses the diode's drop for the rest of the ring. A longer
+width reverses the ring's current before the switch opens, and the clamps then take up to
+26 mA for under 0.2 us while INP, INN and LX reach VSS - 0.8 V and VSTORE + 0.8 V. Both cost
+flip ratio and power, and a long width also stresses the opened device beyond VDD, so CODE must
+not exceed the half period. The model curve against CODE shows the cost at typical.
+
+**Reset and enable.** RST_N low or EN low ends a width at once but leaves the second device on
+until the hold-off expires, so the ring's current is never interrupted. ON_LX and ON_INN are
+unknown from power-up until the first hold-off after RST_N rises. With RST_N released 2 us
+after a 10 us VDD ramp, while the reference is still settling, the block flips once at every
+crossing from the first (``make power-up``, doc/records/power_up.txt).
 
 Layout
 ------
@@ -167,9 +400,12 @@ sheet resistances. Magic extracts 6.96 pF of wiring capacitance.
 Limits of use
 -------------
 
-* A width longer than the ring's half period leaves reversed current that the opened device
-  blocks, and the inputs are kicked to the clamps. CODE must not exceed the half period.
-* At VSTORE 1.0 V, slow and cold, the bridge's PMOS has little gate drive and the flip comes
-  about 280 us after the harvester current's zero (design notes).
-* While a device of the switch conducts, its gate stands up to 66 mV more than VDD above its
-  outer terminal (design notes).
+* At ss_n40C_1v50 the CI harvest made no flip at its fourth crossing (6.97 ms) and delivered
+  10.93 uW over the window, against 25.65 uW at typical. The cause is being investigated,
+  and power and flip_lag stand in signoff/pending for that corner. The ff_85C_1v95 harvest of
+  the same run reached its time-out while other simulations shared the machine.
+* While a device of the switch conducts, its gate stands up to 65 mV more than VDD above its
+  outer terminal at ss_n40C_1v50 (row switch_stress, pending, design notes).
+* The whole-block figures use the switch's schematic. The drawn switch is judged alone in
+  flip_path (resistance, DRC, LVS), because its extracted netlist slows the whole-block
+  runs several times (pending, design notes).

@@ -362,3 +362,11 @@ Real-number model against the transistors
    zero), so the model's power at codes far below the half period is optimistic. The
    comparison at CODE 0, 4, 12 and 15 is the model-codes record.
 
+
+Missed crossing in the slow harvest (open)
+   The CI harvest at ss_n40C_1v50 on the commit with the lvt bridge pfets, the comparator's
+   recovery clamp and the sequencer's cleared polarity flop flipped at the first three
+   crossings (ratios 0.629, lags 21.0 us) and not at the fourth (6.97 ms), and delivered
+   10.93 uW over its window against 25.65 uW at typical. The same case was met on the commit
+   before these three changes. Its cause is not found yet, and power and flip_lag stand in the
+   pending list for it.
