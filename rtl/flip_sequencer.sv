@@ -118,12 +118,8 @@ module flip_sequencer (
 
     // polarity of the flip
     // Kept through a reset, so that a reset in a flip still knows which device to leave on.
-    // It is cleared with the late device, once neither gate can be on, so that it is known
-    // after the first hold-off that follows power-up.
-    always_ff @(posedge clock or posedge release_late) begin
-        if (release_late)
-            from_n <= 1'b0;
-        else if (!busy && (req_p || req_n))
+    always_ff @(posedge clock) begin
+        if (!busy && (req_p || req_n))
             from_n <= req_n;
     end
 
