@@ -199,7 +199,7 @@ runs of that day.
      -
      - at least 22
      - uW
-     - schematic, CI harvest at tt_25C_1v80. At ss_n40C_1v50 the same run gave 10.93 with the fourth crossing not flipped, and ff_85C_1v95 timed out (see Limits of use)
+     - schematic, CI harvest at tt_25C_1v80 (see Limits of use for ss_n40C_1v50 and ff_85C_1v95)
    * - Flip ratio
      - 0.6283
      - 0.6285
@@ -366,7 +366,8 @@ not exceed the half period. The model curve against CODE shows the cost at typic
 
 **Reset and enable.** RST_N low or EN low ends a width at once but leaves the second device on
 until the hold-off expires, so the ring's current is never interrupted. ON_LX and ON_INN are
-unknown from power-up until the first hold-off after RST_N rises. With RST_N released 2 us
+unknown from power-up until the first hold-off after RST_N rises, and ON_INN until the
+first flip. With RST_N released 2 us
 after a 10 us VDD ramp, while the reference is still settling, the block flips once at every
 crossing from the first (``make power-up``, doc/records/power_up.txt).
 
@@ -400,10 +401,11 @@ sheet resistances. Magic extracts 6.96 pF of wiring capacitance.
 Limits of use
 -------------
 
-* At ss_n40C_1v50 the CI harvest made no flip at its fourth crossing (6.97 ms) and delivered
-  10.93 uW over the window, against 25.65 uW at typical. The cause is being investigated,
-  and power and flip_lag stand in signoff/pending for that corner. The ff_85C_1v95 harvest of
-  the same run reached its time-out while other simulations shared the machine.
+* At ss_n40C_1v50 the CI harvest of f48788f made no flip at its fourth crossing and delivered
+  10.93 uW, with a sequencer whose polarity flop was cleared by the hold-off. That clear was
+  taken out, and the same deck with the sequencer without it gave 25.69 uW and four flips
+  (design notes). The ff_85C_1v95 harvest of that run reached its time-out while other
+  simulations shared the machine. ON_INN is unknown after reset until the first flip.
 * While a device of the switch conducts, its gate stands up to 65 mV more than VDD above its
   outer terminal at ss_n40C_1v50 (row switch_stress, pending, design notes).
 * The whole-block figures use the switch's schematic. The drawn switch is judged alone in

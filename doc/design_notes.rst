@@ -345,9 +345,10 @@ Extracted flip switch in the whole-block benches (open)
 Switch gates unknown from power-up until the first hold-off
    The reset test in Icarus runs the synthesised sequencer with the kit's cell models from
    power-up with RST_N low. It found ON_INN unknown after reset and the hold-off, because the
-   polarity flop had no reset. The flop is now cleared with the late device's flop, when HOLD
+   polarity flop had no reset. The flop was cleared with the late device's flop, when HOLD
    and HOLD_CLR are both low, so neither gate can be on and the polarity is still kept
-   through a reset in a flip. ON_LX and ON_INN remain unknown while RST_N is low at power-up,
+   through a reset in a flip. That clear was taken out again, and ON_INN is unknown after
+   reset once more (entry on the missed crossing in the slow harvest). ON_LX and ON_INN remain unknown while RST_N is low at power-up,
    because the late flop is released only by the hold-off, and a reset must not open the
    switch against the ring's current. The reset test therefore judges the outputs once the
    first hold-off after RST_N has ended, which is the end of reset for this block. A power-on
@@ -363,10 +364,14 @@ Real-number model against the transistors
    comparison at CODE 0, 4, 12 and 15 is the model-codes record.
 
 
-Missed crossing in the slow harvest (open)
+Missed crossing in the slow harvest
    The CI harvest at ss_n40C_1v50 on the commit with the lvt bridge pfets, the comparator's
-   recovery clamp and the sequencer's cleared polarity flop flipped at the first three
-   crossings (ratios 0.629, lags 21.0 us) and not at the fourth (6.97 ms), and delivered
-   10.93 uW over its window against 25.65 uW at typical. The same case was met on the commit
-   before these three changes. Its cause is not found yet, and power and flip_lag stand in the
-   pending list for it.
+   recovery clamp and the cleared polarity flop (previous entry but one) flipped at the first
+   three crossings (ratios 0.629, lags 21.0 us) and delivered 10.93 uW over its window. The
+   saved waveform shows ON_LX rising alone 134 us after the third flip, about when a
+   comparator arms, and staying high until the fourth crossing, where the flip fails and the
+   storage feeds CP back. The same deck with the previous sequencer netlist gave 25.69 uW and
+   four flips, and with the previous bridge and the new sequencer 25.62 uW and four flips. The
+   asynchronous clear of the polarity flop was therefore taken out of the sequencer again.
+   ON_INN is then unknown after reset in the reset test, and reset_unknowns stands in the
+   pending list until the flop gets a clear that the slow harvest passes.

@@ -55,17 +55,17 @@ specification's.
 | Row | Figure | Unit | Netlist, run |
 |---|---|---|---|
 | power_typical (at least 22) | tt_25C_1v80: 25.65, met | uW | comparator extracted, rest schematic; CI |
-| power (at least 22, every corner) | tt_25C_1v80: 25.65; ss_n40C_1v50: 10.93, missed (no flip at the fourth crossing); ff_85C_1v95: timed out after 45 minutes with other simulations on the machine | uW | comparator extracted, rest schematic; CI |
+| power (at least 22, every corner) | tt_25C_1v80: 25.65; ss_n40C_1v50: 10.93, missed (no flip at the fourth crossing), 25.69 with the polarity flop's clear taken out (the product now, harvest deck of that run re-run by hand); ff_85C_1v95: timed out after 45 minutes with other simulations on the machine | uW | comparator extracted, rest schematic; CI |
 | power_stretch (at least 26) | tt_25C_1v80: 25.65, missed (stretch) | uW | CI |
 | flip_ratio (at least 0.55) | tt_25C_1v80: 0.6283 to 0.6288; ss_n40C_1v50: 0.6288 to 0.6289 (three crossings) | | CI |
-| flip_lag (-100 to 100) | tt_25C_1v80: 19.66; ss_n40C_1v50: 21.00 to 21.04 and none at the fourth crossing, missed | us | CI |
+| flip_lag (-100 to 100) | tt_25C_1v80: 19.66; ss_n40C_1v50: 21.00 to 21.04 and none at the fourth crossing, missed; 21.00 to 21.04 at all four with the clear taken out | us | CI |
 | supply_current (at most 3) | tt_25C_1v80: 0.84, met (0.65 before the comparator's clamp) | uA | CI |
 | model_agreement (at most 10) | tt_25C_1v80: 0.36 at CODE 8; 0.20 to 0.43 at CODE 0, 4, 12 and 15 | % | model bench alone and `make model-codes` |
 | comparator_recovery (at most 3, own row) | 1.85, 2.15 and 1.76 at tt, ss and ff | us | extracted comparator, comparator_offset |
 | offset_sigma (at most 3) | 1.04 in flip_path's bench, 0.80 to 1.06 in two 40-sample draws of the rectifier's bench | mV | extracted |
 | switch_resistance (at most 12) | ss_n40C_1v50: 7.23 to 7.71 extracted (flip_path) | Ohm | extracted |
 | own single_flip rows at ss_n40C_1v50 | one flip in every case; pins -0.73 V to VSTORE + 0.72 V; CODE 0 within -0.235 V and VSTORE + 0.188 V; switch_stress -0.033 to -0.065 V, missed | | schematic, single_flip |
-| reset_unknowns, reset_outputs | 0 unknown of 4 outputs after reset and the first hold-off | | synthesised netlist, kit cell models, Icarus |
+| reset_unknowns, reset_outputs | 1 unknown (ON_INN) of 4 outputs after reset and the first hold-off, missed; 0 with the polarity flop cleared by the hold-off, which was taken out (design notes) | | synthesised netlist, kit cell models, Icarus |
 | flow_setup_slack, flow_hold_slack, flow_violations | setup 54.07 ns, hold 0.194 ns (worst of ss_n40C_1v44 and ff_n40C_1v95, 5 % derate), 0 violations | | routed sequencer, stock OpenROAD flow |
 | sequencer rows | 0 errors, 16 codes checked | | RTL with the kit's cell models in Icarus |
 
