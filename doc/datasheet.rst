@@ -366,8 +366,8 @@ not exceed the half period. The model curve against CODE shows the cost at typic
 
 **Reset and enable.** RST_N low or EN low ends a width at once but leaves the second device on
 until the hold-off expires, so the ring's current is never interrupted. ON_LX and ON_INN are
-unknown from power-up until the first hold-off after RST_N rises, and ON_INN until the
-first flip. With RST_N released 2 us
+unknown from power-up until the first hold-off after RST_N rises, and the gate-level
+simulation still shows ON_INN unknown after it (reset test). With RST_N released 2 us
 after a 10 us VDD ramp, while the reference is still settling, the block flips once at every
 crossing from the first (``make power-up``, doc/records/power_up.txt).
 
@@ -405,7 +405,7 @@ Limits of use
   10.93 uW, with a sequencer whose polarity flop was cleared by the hold-off. That clear was
   taken out, and the same deck with the sequencer without it gave 25.69 uW and four flips
   (design notes). The ff_85C_1v95 harvest of that run reached its time-out while other
-  simulations shared the machine. ON_INN is unknown after reset until the first flip.
+  simulations shared the machine.
 * While a device of the switch conducts, its gate stands up to 65 mV more than VDD above its
   outer terminal at ss_n40C_1v50 (row switch_stress, pending, design notes).
 * The whole-block figures use the switch's schematic. The drawn switch is judged alone in

@@ -91,9 +91,9 @@ record names its netlists and date.
 | `make mode-change` | mode_change.txt | EN dropped inside a width and inside the hold-off, then raised: one flip at each later crossing. Made with an earlier bridge and flip_switch extracted |
 | `make en-low` | en_low.txt | EN low: no flip, -1.39 uW from the storage into RP. Made with an earlier bridge |
 | `make crossings` | crossings.txt | each block's shortest bench at the crossing corners, and single_flip at VSTORE 1.0 and 1.4 V. Made before the bridge's lvt pfets and the comparator's clamp, when the slow single_flip runs timed out; not run again since |
-| `make model-codes` | model_codes.txt | model bench at CODE 0, 4, 12 and 15, tt_25C_1v80: model against transistor power |
+| `make model-codes` | model_codes.txt | model bench at CODE 0, 4, 12 and 15, tt_25C_1v80: model against transistor power, 0.20 to 0.43 % apart. Made with the sequencer's polarity flop cleared by the hold-off, since taken out |
 | `make model-curves` | model_curves.txt | model power against VSTORE and CODE, and the datasheet's two curves |
-| `make flip-waveform` | doc/flip_waveform.png | one flip of a transistor run |
+| `make flip-waveform` | doc/flip_waveform.png | one flip of a transistor run, made with the same sequencer as model-codes |
 
 ## Running
 
