@@ -94,6 +94,19 @@ Spurious flips at the arming edge
    mismatch samples of single_flip. The pilot now holds 50 ps over the whole swing of DET_P and
    DET_N, with the raw arming kept.
 
+   The race was real after all, and it needs a slow comparator edge to show. The CI run of
+   85fd6f7 gave two flips in 7 of the 80 mismatch runs of single_flip at ss_n40C_1v50, and its
+   tt_25C_1v80 harvest made a flip that its figures could not place. A saved run of polarity 1
+   sample 38 (seed 38) shows DET_P falling over about 120 ns, 137 us after the good flip, as
+   its leg creeps past the trip point. The pilot held 50 ps over the whole fall, so no step
+   crossed it. The arming NOR, reading DET_P itself, passed its threshold and armed while the
+   buffered DET_P was still high at the request gate, so the request latch set and a flip
+   started mid-cycle. The saved runs of the earlier trial with buffered arming had shown the
+   step faults above, which the pilot has mended since. Arming now reads the same buffered DET
+   as the request gate, so an arm can only set once the request gate sees the comparator low.
+   With it the same sample flips once (ratio 0.6288, 305 s), in a run of its saved deck with
+   the final sequencer and bench.
+
 Missed crossing at ff_85C_1v95
    With the pilot switched on at once, the harvest bench at ff_85C_1v95 flipped at the crossings
    at 0.27, 2.49 and 6.93 ms but not at 4.71 ms, and the power over the window was 6.25 uW.
@@ -119,6 +132,33 @@ Mismatch samples that failed at ss_n40C_1v50
    now follows each window through a 20 mV ramp, so it grows with the step already short.
    With that pilot the three samples flip once with ratios of 0.628 (polarity 1, samples 3 and
    7) and 0.627 (polarity -1, sample 7).
+
+Clock edges lost between longer steps (tried, not kept)
+   To shorten the runs, a pilot was tried that held 50 ps only while CLK or the sequencer's
+   buffered clock was between the rails and 1 ns for the rest of a request. Mismatch sample 38
+   at ss_n40C_1v50 flipped once with it, but the tt_25C_1v80 harvest ended each width after 8
+   rising clock edges instead of 16 (ratios 0.07, -0.36 and -0.10, no flip at the third
+   crossing, 8.75 uW), and the ss_n40C_1v50 harvest made five flips (9.65 uW). A saved run at
+   typical shows steps of 5 to 11 ns while CLK is low and the width ending at the eighth
+   rising edge that the record holds, so the counter advanced on edges that the record does
+   not show. The bench oscillator's edges take about 2 ns, which points at a rejected step
+   across one of them and its retry, as in the entry on the sequencer's flops; it was not
+   traced further. The pilot was returned to 50 ps over the whole request.
+
+Pilot aliased by the largest step
+   With arming from the buffered DET, the tt_25C_1v80 harvest still made a fifth flip at
+   2.680 ms, mid-cycle, and missed the crossing at 4.74 ms (10.36 uW); the ff_85C_1v95 harvest
+   made five flips (9.13 uW), and 3 of the first 64 single_flip runs at ss_n40C_1v50 (polarity 1
+   sample 27, polarity -1 samples 6 and 13) flipped twice. A saved run of the typical harvest
+   shows DET_N's comparator with INN at -2 mV, near its downward trip point, for a long time,
+   and its gain node between the rails, so the pilot ran its slower tone. Yet the run took a
+   step of 200 ns, then one of 3.15 ns in which DET_N's arm and request latches both set while
+   DET_N stayed at 1.80 V. The slower tone was 10 MHz, so a step of 200 ns, the decks'
+   largest, saw it at the same phase, the truncation error looked like zero, and the step never
+   shrank. Over the first 4.8 ms of that run 364 such steps covered 73 of the 134 us that the
+   slower tone was on. The tones are now 0.973 GHz and 9.1 MHz, which no step of 200 ns or
+   less sees at one phase; the other steps under the slower tone were 4 to 8 ns, so the run
+   gains about 15,000 steps on its 93,000.
 
 Second gate's flop at power-up
    The flop that holds the second gate is cleared only when the hold-off expires, so an

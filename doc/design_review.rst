@@ -52,7 +52,8 @@ First round
      - Serious
      - Each comparator is armed on its own, once seen low with CLK_REQ and HOLD low
      - ``sequencer_bench`` spurious-edge case (row sequencer_crossings), ``single_flip``
-       arm_us and one flip at both polarities. The power-up run on transistors is not yet run
+       arm_us and one flip at both polarities, and ``make power-up`` on transistors
+       (doc/records/power_up.txt)
    * - 6
      - CODE 8 ends with 0.5 to 1.3 mA left, which can pull the falling leg below VSS and
        re-trigger a comparator
@@ -64,7 +65,8 @@ First round
      - LX above the 1.8 V range at CODE 0, and off leakage with the gate on VSS
      - Minor
      - Superseded by items 12, 15 and 16. The off gate is held at the common source
-     - ``single_flip`` at CODE 0 and 15 (not yet run), ``switch_ron`` off_leak_na
+     - ``single_flip`` at CODE 0 and 15 (rows off_tune_pin_low and off_tune_pin_high, and
+       switch_stress at CODE 0, pending), ``switch_ron`` off_leak_na
    * - 8
      - The recharge holds the newly grounded leg about 0.25 V above VSS, so a sign-based guard
        does nothing

@@ -23,6 +23,7 @@ module flip_sequencer (
     logic       clear;
     logic       set_p, set_n;
     logic       from_n;
+    logic       clear_from;
     logic       early, late;
     logic       release_late;
     logic       late_next;
@@ -46,10 +47,13 @@ module flip_sequencer (
     // Yosys turns an inferred reset latch into a plain latch with logic on D, which can
     // drop an arm as DET rises. The kit reset latch is placed instead, with D tied high,
     // so an arm holds through its own DET edge. Set needs CLK_REQ low and clear needs busy
-    // or stop, so the two are never active together.
+    // or stop, so the two are never active together. Arming reads the same buffered DET as
+    // the request gate: a comparator falls slowly as its leg creeps past the trip point, and
+    // read raw at the NOR's threshold it armed while the buffer still gave the request gate
+    // a high, which set the request and started a flip mid-cycle.
     assign clear = busy | stop;
-    assign set_p = ~DET_P & ~CLK_REQ & ~HOLD & ~stop;
-    assign set_n = ~DET_N & ~CLK_REQ & ~HOLD & ~stop;
+    assign set_p = ~det_p_edge & ~CLK_REQ & ~HOLD & ~stop;
+    assign set_n = ~det_n_edge & ~CLK_REQ & ~HOLD & ~stop;
 
     sky130_fd_sc_hd__dlrtp_1 arm_p_latch (
         .D(1'b1),
@@ -118,8 +122,14 @@ module flip_sequencer (
 
     // polarity of the flip
     // Kept through a reset, so that a reset in a flip still knows which device to leave on.
-    always_ff @(posedge clock) begin
-        if (!busy && (req_p || req_n))
+    // It is cleared only once the late device is off and released, so neither gate moves,
+    // and from then on both outputs are known after reset and the first hold-off.
+    assign clear_from = release_late & ~late;
+
+    always_ff @(posedge clock or posedge clear_from) begin
+        if (clear_from)
+            from_n <= 1'b0;
+        else if (!busy && (req_p || req_n))
             from_n <= req_n;
     end
 

@@ -8,6 +8,8 @@ bias-flip rectifier with EN low, storage current
 .control
 set num_threads=1
 option method=gear
+* KLU factors the sparse matrix about 1.5 times faster than the default solver here
+option klu
 tran 20n 9.25m 0 200n
 
 * two harvester cycles from the first crossing; with no flip the bridge stays latched

@@ -11,6 +11,8 @@ set num_threads=1
 * CP couples INP and INN tightly while their common mode sits on a few pF of pads and
 * junctions, and the trapezoidal rule rings on that node at every step
 option method=gear
+* KLU factors the sparse matrix about 1.5 times faster than the default solver here
+option klu
 tran 20n 9.25m 0 200n
 .endc
 

@@ -71,7 +71,8 @@ specification's.
 
 Faults: a sequencer width slip (sequencer_widths), the reference's core device entered with
 its finger width (reference_startup), a switch device entered with L 1.8 um for 0.18 um
-(flip_ratio: 0.268 at tt_25C_1v80 in a single_flip run of the patched copy), and a comparator
+(switch_resistance: 24 to 117 Ohm at ss_n40C_1v50 in a switch_ron run of the patched copy,
+against 12; the same copy gave a flip ratio of 0.268 at tt_25C_1v80 in single_flip), and a comparator
 dummy on VDD in the drawn layout (LVS in flip_path).
 
 The project's own rows for widths far from the half period run single_flip at
