@@ -385,14 +385,15 @@ Extracted flip switch in the whole-block benches (open)
 Switch gates unknown from power-up until the first hold-off
    The reset test in Icarus runs the synthesised sequencer with the kit's cell models from
    power-up with RST_N low. It found ON_INN unknown after reset and the hold-off, because the
-   polarity flop had no reset. The flop was cleared with the late device's flop, when HOLD
-   and HOLD_CLR are both low, so neither gate can be on and the polarity is still kept
-   through a reset in a flip. That clear was taken out again, and ON_INN is unknown after
-   reset once more (entry on the missed crossing in the slow harvest). ON_LX and ON_INN remain unknown while RST_N is low at power-up,
-   because the late flop is released only by the hold-off, and a reset must not open the
-   switch against the ring's current. The reset test therefore judges the outputs once the
-   first hold-off after RST_N has ended, which is the end of reset for this block. A power-on
-   reset of the late flop would remove it, and is not built.
+   polarity flop had no reset. The flop is cleared once the late device's flop is released and
+   low (HOLD and HOLD_CLR both low), so neither gate can move and the polarity is still kept
+   through a reset in a flip. That clear was taken out once, when a slow harvest with it left
+   a crossing unflipped (next entry but one), and is back now that the cause of that miss is
+   found. The reset test gives 0 unknown outputs of 4 with it. ON_LX and ON_INN remain unknown
+   while RST_N is low at power-up, because the late flop is released only by the hold-off, and
+   a reset must not open the switch against the ring's current. The reset test therefore
+   judges the outputs once the first hold-off after RST_N has ended, which is the end of reset
+   for this block. A power-on reset of the late flop would remove it, and is not built.
 
 Real-number model against the transistors
    At tt_25C_1v80 the model bench measures a loop resistance of 12.5 Ohm from the flip ratio

@@ -26,8 +26,7 @@ alter @vdd[pwl] = [ 0 0 $&ramp $&level ]
 alter @vrst[pwl] = [ 0 0 $&release 0 $&release_end $&level ]
 
 option method=gear
-* KLU factors the sparse matrix about 1.5 times faster than the default solver here
-option klu
+* KLU is left out here: with it the VDD ramp stopped at 0.33 us with "timestep too small"
 tran 20n 5.1m 0 200n
 
 let t0 = 300u
