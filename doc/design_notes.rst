@@ -412,7 +412,12 @@ Missed crossing in the slow harvest
    saved waveform shows ON_LX rising alone 134 us after the third flip, about when a
    comparator arms, and staying high until the fourth crossing, where the flip fails and the
    storage feeds CP back. The same deck with the previous sequencer netlist gave 25.69 uW and
-   four flips, and with the previous bridge and the new sequencer 25.62 uW and four flips. The
-   asynchronous clear of the polarity flop was therefore taken out of the sequencer again.
-   ON_INN is then unknown after reset in the reset test, and reset_unknowns stands in the
-   pending list until the flop gets a clear that the slow harvest passes.
+   four flips, and with the previous bridge and the new sequencer 25.62 uW and four flips, so
+   the asynchronous clear of the polarity flop was taken out of the sequencer. The next CI run,
+   without the clear, then failed at tt_25C_1v80 and in 7 mismatch runs in the same way, so
+   the clear was not the cause. Two were found since, the arming race (entry on spurious flips
+   at the arming edge) and the pilot aliased by the largest step (entry of that name): both
+   give a request at the time a comparator arms. A netlist change moves every later step, which is why
+   the miss came and went with it. With both mended and the clear back, the harvest gives four
+   flips at each corner: 25.65 uW at tt_25C_1v80, 25.69 uW at ss_n40C_1v50 and 25.25 uW at
+   ff_85C_1v95 (``signoff sim`` of harvest at each corner, 2026-12-24).
