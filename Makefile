@@ -102,7 +102,7 @@ power-up:
 # EN falls 0.8 us into the first flip, then in its hold-off 4 us after the width, at the
 # typical corner's times
 mode-change:
-	$(call record,mode-change,mode_change --at en_fall=240.1u$(comma)245u -j $(JOBS),mode_change)
+	$(call record,mode-change,mode_change --at en_fall=220.7u$(comma)225.5u -j $(JOBS),mode_change)
 
 # model against transistor harvest runs at typical, every code of the comparison
 model-codes:

@@ -177,10 +177,11 @@ VSTORE 1.2 V, CODE 8 and the bench harvester unless stated. Minimum and maximum 
 three corners tt_25C_1v80, ss_n40C_1v50 and ff_85C_1v95 (a single value where a row names one
 corner). The source says whether a figure comes from the schematic, the extracted layout or
 the model. In the whole-block benches the comparator is extracted and every other block is its
-schematic. Runs: *CI harvest* is the harvest bench of the `.ci/run` of f48788f on a clean clone
-(2026-12-23), *model bench* the model-codes record (doc/records/model_codes.txt), *flip_path*
-``signoff run signoff/flip_path.toml`` on 2026-12-23, and the dated runs are ``signoff sim``
-runs of that day.
+schematic. Runs: *harvest* is ``signoff sim signoff/biasflip.toml harvest`` at each corner on
+2026-12-24, with the sequencer and benches of the CI run named in the README, *model bench* the
+model-codes record (doc/records/model_codes.txt), *flip_path* ``signoff run
+signoff/flip_path.toml`` on 2026-12-23, and the other dated runs are ``signoff sim`` runs of
+that day.
 
 .. list-table::
    :header-rows: 1
@@ -194,33 +195,33 @@ runs of that day.
      - Unit
      - Source, run
    * - Power into the storage node
-     -
+     - 25.25
      - 25.65
-     -
+     - 25.69
      - at least 22
      - uW
-     - schematic, CI harvest at tt_25C_1v80 (see Limits of use for ss_n40C_1v50 and ff_85C_1v95)
+     - schematic, harvest at each corner
    * - Flip ratio
+     - 0.6160
      - 0.6283
-     - 0.6285
-     - 0.6289
+     - 0.6290
      - at least 0.55
      -
-     - schematic, CI harvest at tt_25C_1v80 and ss_n40C_1v50
+     - schematic, harvest at each corner, four crossings each
    * - Flip lag from the current's zero
-     - 19.66
+     - 11.15
      - 19.66
      - 21.04
      - within 100
      - us
-     - schematic, CI harvest at tt_25C_1v80 and ss_n40C_1v50
+     - schematic, harvest at each corner, four crossings each
    * - Controller supply current, one cycle
-     -
+     - 0.63
      - 0.84
-     -
-     - at most 3
+     - 1.48
+     - at most 3 (at typical)
      - uA
-     - schematic, CI harvest at tt_25C_1v80
+     - schematic, harvest at each corner
    * - Switch resistance, terminals at 0.1 to 1.3 V, ss_n40C_1v50
      - 7.23
      -
@@ -366,8 +367,8 @@ not exceed the half period. The model curve against CODE shows the cost at typic
 
 **Reset and enable.** RST_N low or EN low ends a width at once but leaves the second device on
 until the hold-off expires, so the ring's current is never interrupted. ON_LX and ON_INN are
-unknown from power-up until the first hold-off after RST_N rises, and the gate-level
-simulation still shows ON_INN unknown after it (reset test). With RST_N released 2 us
+unknown from power-up until the first hold-off after RST_N rises, and known from then on
+(reset test on the gate-level netlist). With RST_N released 2 us
 after a 10 us VDD ramp, while the reference is still settling, the block flips once at every
 crossing from the first (``make power-up``, doc/records/power_up.txt).
 
@@ -401,11 +402,6 @@ sheet resistances. Magic extracts 6.96 pF of wiring capacitance.
 Limits of use
 -------------
 
-* At ss_n40C_1v50 the CI harvest of f48788f made no flip at its fourth crossing and delivered
-  10.93 uW, with a sequencer whose polarity flop was cleared by the hold-off. That clear was
-  taken out, and the same deck with the sequencer without it gave 25.69 uW and four flips
-  (design notes). The ff_85C_1v95 harvest of that run reached its time-out while other
-  simulations shared the machine.
 * While a device of the switch conducts, its gate stands up to 65 mV more than VDD above its
   outer terminal at ss_n40C_1v50 (row switch_stress, pending, design notes).
 * The whole-block figures use the switch's schematic. The drawn switch is judged alone in

@@ -1,7 +1,7 @@
 bias-flip rectifier with EN dropped and raised again after a crossing
 .include build/xschem/biasflip_rectifier.spice
 .param t0=200u polarity=1 code=8 en=1
-.param en_fall=240.1u en_low=50u
+.param en_fall=220.7u en_low=50u
 .include tb/rectifier_bench.inc
 
 * The shared bench holds EN at its level. Its source is turned into a pulse by alter in
