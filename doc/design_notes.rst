@@ -421,3 +421,18 @@ Missed crossing in the slow harvest
    the miss came and went with it. With both mended and the clear back, the harvest gives four
    flips at each corner: 25.65 uW at tt_25C_1v80, 25.69 uW at ss_n40C_1v50 and 25.25 uW at
    ff_85C_1v95 (``signoff sim`` of harvest at each corner, 2026-12-24).
+
+CI past its time limit
+   The CI run of 85fd6f7 stopped at its limit of 7200 s; its spec check alone took 5404 s.
+   Three things shorten the run without dropping a row:
+
+   * The fault with a switch device entered at L 1.8 um was aimed at flip_ratio, whose bench
+     is the harvest, so CI ran three harvests again on the patched copy. It is aimed at
+     switch_resistance now, the locked row on switch_ron at ss_n40C_1v50, a bench of a few
+     minutes: the patched copy gives 24.0 to 116.8 Ohm there against 12 (``signoff sim`` of
+     switch_ron on the patched copy, 2026-12-23).
+   * The whole-block decks use ngspice's KLU solver, which ran a 60 us single_flip test 1.5
+     times faster (58 s against 86 s). The power-up deck keeps the default solver, because with
+     KLU its VDD ramp stopped at 0.33 us with "timestep too small".
+   * The arming race and the aliased pilot made failing runs, and a failing harvest printed
+     no figures after 25 to 45 minutes.
