@@ -424,7 +424,7 @@ Missed crossing in the slow harvest
 
 CI past its time limit
    The CI run of 85fd6f7 stopped at its limit of 7200 s; its spec check alone took 5404 s.
-   Three things shorten the run without dropping a row:
+   Two changes shorten the run without dropping a row:
 
    * The fault with a switch device entered at L 1.8 um was aimed at flip_ratio, whose bench
      is the harvest, so CI ran three harvests again on the patched copy. It is aimed at
@@ -434,5 +434,3 @@ CI past its time limit
    * The whole-block decks use ngspice's KLU solver, which ran a 60 us single_flip test 1.5
      times faster (58 s against 86 s). The power-up deck keeps the default solver, because with
      KLU its VDD ramp stopped at 0.33 us with "timestep too small".
-   * The arming race and the aliased pilot made failing runs, and a failing harvest printed
-     no figures after 25 to 45 minutes.
