@@ -47,33 +47,35 @@ The comparator and flip_switch are drawn in Magic and pass DRC and LVS
 (`signoff run signoff/flip_path.toml`). In the main configuration (`signoff/biasflip.toml`)
 the whole-block benches simulate the extracted comparator and the schematics of every other
 block, including flip_switch, whose extracted netlist slows those benches several times
-(design notes, and the pending list). The figures below name their runs. *CI* is the `.ci/run` of f48788f on a clean clone on
-2026-12-23, which had not ended when this was written (its harvest runs are quoted); the
-other runs are `signoff sim` runs of the same day on the same netlists. Limits are the
-specification's.
+(design notes, and the pending list). The figures below name their runs. *CI* is the `.ci/run`
+of e5c71ff on a clean clone with an empty HOME on 2026-12-24, which ended with biasflip
+SIGNOFF OPEN (switch_stress, listed in signoff/pending) and flip_path SIGNOFF PASS. The commits
+after it change documents and records only. Limits are the specification's.
 
 | Row | Figure | Unit | Netlist, run |
 |---|---|---|---|
 | power_typical (at least 22) | tt_25C_1v80: 25.65, met | uW | comparator extracted, rest schematic; CI |
-| power (at least 22, every corner) | tt_25C_1v80: 25.65; ss_n40C_1v50: 10.93, missed (no flip at the fourth crossing), 25.69 with the polarity flop's clear taken out (the product now, harvest deck of that run re-run by hand); ff_85C_1v95: timed out after 45 minutes with other simulations on the machine | uW | comparator extracted, rest schematic; CI |
+| power (at least 22, every corner) | tt_25C_1v80: 25.65; ss_n40C_1v50: 25.69; ff_85C_1v95: 25.25, met; four flips in each | uW | comparator extracted, rest schematic; CI |
 | power_stretch (at least 26) | tt_25C_1v80: 25.65, missed (stretch) | uW | CI |
-| flip_ratio (at least 0.55) | tt_25C_1v80: 0.6283 to 0.6288; ss_n40C_1v50: 0.6288 to 0.6289 (three crossings) | | CI |
-| flip_lag (-100 to 100) | tt_25C_1v80: 19.66; ss_n40C_1v50: 21.00 to 21.04 and none at the fourth crossing, missed; 21.00 to 21.04 at all four with the clear taken out | us | CI |
-| supply_current (at most 3) | tt_25C_1v80: 0.84, met (0.65 before the comparator's clamp) | uA | CI |
-| model_agreement (at most 10) | tt_25C_1v80: 0.36 at CODE 8; 0.20 to 0.43 at CODE 0, 4, 12 and 15 | % | model bench alone and `make model-codes` |
-| comparator_recovery (at most 3, own row) | 1.85, 2.15 and 1.76 at tt, ss and ff | us | extracted comparator, comparator_offset |
-| offset_sigma (at most 3) | 1.04 in flip_path's bench, 0.80 to 1.06 in two 40-sample draws of the rectifier's bench | mV | extracted |
-| switch_resistance (at most 12) | ss_n40C_1v50: 7.23 to 7.71 extracted (flip_path) | Ohm | extracted |
-| own single_flip rows at ss_n40C_1v50 | one flip in every case; pins -0.73 V to VSTORE + 0.72 V; CODE 0 within -0.235 V and VSTORE + 0.188 V; switch_stress -0.033 to -0.065 V, missed | | schematic, single_flip |
-| reset_unknowns, reset_outputs | 1 unknown (ON_INN) of 4 outputs after reset and the first hold-off, missed; 0 with the polarity flop cleared by the hold-off, which was taken out (design notes) | | synthesised netlist, kit cell models, Icarus |
-| flow_setup_slack, flow_hold_slack, flow_violations | setup 54.07 ns, hold 0.194 ns (worst of ss_n40C_1v44 and ff_n40C_1v95, 5 % derate), 0 violations | | routed sequencer, stock OpenROAD flow |
-| sequencer rows | 0 errors, 16 codes checked | | RTL with the kit's cell models in Icarus |
+| flip_ratio (at least 0.55) | tt_25C_1v80: 0.6283 to 0.6288; ss_n40C_1v50: 0.6288 to 0.6290; ff_85C_1v95: 0.6160 to 0.6166, every crossing | | CI |
+| flip_lag (-100 to 100) | tt_25C_1v80: 19.65 to 19.66; ss_n40C_1v50: 21.00 to 21.04; ff_85C_1v95: 11.15 to 16.89, every crossing | us | CI |
+| supply_current (at most 3) | tt_25C_1v80: 0.84, met | uA | CI |
+| mismatch_flips (exactly 1), mismatch_ratio (at least 0.45) | one flip in each of the 80 runs (40 samples, both polarities, ss_n40C_1v50), ratios 0.6285 to 0.6292 | | CI |
+| model_agreement (at most 10) | tt_25C_1v80: 0.39 at CODE 8 (model 25.55 uW, transistors 25.65 uW); 0.20 to 0.43 at CODE 0, 4, 12 and 15 in `make model-codes` of 2026-12-23, before this sequencer | % | CI; model-codes record |
+| comparator_recovery (at most 3, own row) | 1.76 to 2.15 over tt, ss and ff | us | extracted comparator, comparator_offset; CI |
+| offset_sigma (at most 3) | 1.06 | mV | extracted comparator; CI |
+| switch_resistance (at most 12) | ss_n40C_1v50: 8.36 to 8.45 on the schematic in the main configuration; 7.23 to 7.71 extracted (flip_path) | Ohm | CI |
+| own single_flip rows at ss_n40C_1v50 | one flip in every case; pins -0.73 V to VSTORE + 0.72 V at CODE 0 and 15; CODE 0 within -0.233 V and VSTORE + 0.189 V; RST_N low at the ring's peak: second gate 15.0 to 15.1 us after the first, pins -0.23 V to VSTORE + 0.22 V; switch_stress -0.033 to -0.065 V, missed | | schematic, single_flip; CI |
+| reset_unknowns, reset_outputs | 0 unknown of 4 outputs after reset and the first hold-off | | synthesised netlist, kit cell models, Icarus; CI |
+| flow_setup_slack, flow_hold_slack, flow_violations | setup 54.05 ns, hold 0.192 ns (worst of ss_n40C_1v44 and ff_n40C_1v95, 5 % derate), 0 violations | | routed sequencer, stock OpenROAD flow; CI |
+| sequencer rows | 0 errors, 16 codes checked | | RTL with the kit's cell models in Icarus; CI |
 
 Faults: a sequencer width slip (sequencer_widths), the reference's core device entered with
 its finger width (reference_startup), a switch device entered with L 1.8 um for 0.18 um
 (switch_resistance: 24 to 117 Ohm at ss_n40C_1v50 in a switch_ron run of the patched copy,
 against 12; the same copy gave a flip ratio of 0.268 at tt_25C_1v80 in single_flip), and a comparator
-dummy on VDD in the drawn layout (LVS in flip_path).
+dummy on VDD in the drawn layout (LVS in flip_path). CI caught all four (3 of 3 in biasflip,
+1 of 1 in flip_path).
 
 The project's own rows for widths far from the half period run single_flip at
 ss_n40C_1v50: CODE 0 and 15, both polarities, VSTORE 1.0 and 1.4 V, and RST_N taken low at the
@@ -119,6 +121,8 @@ and prints signoff/pending. The last line of a signoff run is its verdict, and o
 signoff/pending, which holds every row not met yet and every part of the specification not built
 yet.
 
-The previous clean-clone CI run took 3457 s on this machine (8 cores). The run of f48788f had
-not ended when this was written; it shared the machine with the model records for its first
-hour.
+The clean-clone CI run of e5c71ff took 4389 s on this machine (8 cores, nothing else
+running), 4300 s of it in the spec check of signoff/biasflip.toml: the 94 single_flip runs at
+ss_n40C_1v50 (80 of them the mismatch rows), three harvests and the model bench's harvest.
+That is over the 30 minutes the flip-path issue aims at; every one of those runs is a locked
+row or one of the project's rows for widths far from the half period, so none was moved out.
