@@ -230,12 +230,13 @@ that day.
      - Ohm
      - extracted, flip_path
    * - Comparator offset sigma, 40 samples
-     -
      - 1.04
      -
+     - 1.06
      - at most 3
      - mV
-     - extracted, flip_path at tt_25C_1v80
+     - extracted, flip_path's bench and the rectifier's comparator_offset at tt_25C_1v80, CI
+       run named in the README
    * - Comparator recovery after a clamp
      - 1.76
      - 1.85
@@ -273,11 +274,12 @@ that day.
      - schematic, single_flip at ss_n40C_1v50, 2026-12-23 (pending)
    * - Model power against transistors, CODE 0 to 15
      - 0.20
-     - 0.36
+     - 0.39
      - 0.43
      - at most 10 (CODE 8)
      - %
-     - model and schematic, model bench at tt_25C_1v80
+     - model and schematic, model bench at tt_25C_1v80: CODE 8 in the CI run named in the
+       README, the other codes in the model-codes record of 2026-12-23
    * - Sequencer flow slack, setup / hold
      -
      - 54.07 / 0.194

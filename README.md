@@ -50,7 +50,7 @@ block, including flip_switch, whose extracted netlist slows those benches severa
 (design notes, and the pending list). The figures below name their runs. *CI* is the `.ci/run`
 of e5c71ff on a clean clone with an empty HOME on 2026-12-24, which ended with biasflip
 SIGNOFF OPEN (switch_stress, listed in signoff/pending) and flip_path SIGNOFF PASS. The commits
-after it change documents and records only. Limits are the specification's.
+after it change documents and the wording of one pending row only. Limits are the specification's.
 
 | Row | Figure | Unit | Netlist, run |
 |---|---|---|---|
@@ -63,7 +63,7 @@ after it change documents and records only. Limits are the specification's.
 | mismatch_flips (exactly 1), mismatch_ratio (at least 0.45) | one flip in each of the 80 runs (40 samples, both polarities, ss_n40C_1v50), ratios 0.6285 to 0.6292 | | CI |
 | model_agreement (at most 10) | tt_25C_1v80: 0.39 at CODE 8 (model 25.55 uW, transistors 25.65 uW); 0.20 to 0.43 at CODE 0, 4, 12 and 15 in `make model-codes` of 2026-12-23, before this sequencer | % | CI; model-codes record |
 | comparator_recovery (at most 3, own row) | 1.76 to 2.15 over tt, ss and ff | us | extracted comparator, comparator_offset; CI |
-| offset_sigma (at most 3) | 1.06 | mV | extracted comparator; CI |
+| offset_sigma (at most 3) | 1.06 in the rectifier's comparator_offset, 1.04 in flip_path's bench (40 samples each) | mV | extracted comparator; CI |
 | switch_resistance (at most 12) | ss_n40C_1v50: 8.36 to 8.45 on the schematic in the main configuration; 7.23 to 7.71 extracted (flip_path) | Ohm | CI |
 | own single_flip rows at ss_n40C_1v50 | one flip in every case; pins -0.73 V to VSTORE + 0.72 V at CODE 0 and 15; CODE 0 within -0.233 V and VSTORE + 0.189 V; RST_N low at the ring's peak: second gate 15.0 to 15.1 us after the first, pins -0.23 V to VSTORE + 0.22 V; switch_stress -0.033 to -0.065 V, missed | | schematic, single_flip; CI |
 | reset_unknowns, reset_outputs | 0 unknown of 4 outputs after reset and the first hold-off | | synthesised netlist, kit cell models, Icarus; CI |
