@@ -273,13 +273,13 @@ that day.
      - V
      - schematic, single_flip at ss_n40C_1v50, 2026-12-23 (pending)
    * - Model power against transistors, CODE 0 to 15
-     - 0.20
+     - 0.23
      - 0.39
-     - 0.43
+     - 0.39
      - at most 10 (CODE 8)
      - %
      - model and schematic, model bench at tt_25C_1v80: CODE 8 in the CI run named in the
-       README, the other codes in the model-codes record of 2026-12-23
+       README, CODE 0, 4, 12 and 15 in the model-codes record of 2026-12-24
    * - Sequencer flow slack, setup / hold
      -
      - 54.07 / 0.194
@@ -315,9 +315,9 @@ Model and transistors
 ---------------------
 
 The model bench measures, at tt_25C_1v80, a loop resistance of 12.50 Ohm from the flip
-ratio at CODE 8, a bridge drop of 49 mV at 20 uA, a detection delay of 22.4 us and a supply
-current of 0.634 uA, then compares the model's power with one transistor harvest at the
-code asked (``make model-codes``, doc/records/model_codes.txt):
+ratio at CODE 8, a bridge drop of 49 mV at 20 uA, a detection delay of 19.9 us and a supply
+current of 0.828 uA, then compares the model's power with one transistor harvest at the
+code asked (``make model-codes`` of 2026-12-24, doc/records/model_codes.txt):
 
 .. list-table::
    :header-rows: 1
@@ -327,28 +327,28 @@ code asked (``make model-codes``, doc/records/model_codes.txt):
      - Model (uW)
      - Error
    * - 0
-     - 22.89
+     - 22.90
      - 22.98
-     - 0.37 %
+     - 0.32 %
    * - 4
-     - 24.87
+     - 24.88
      - 24.82
-     - 0.21 %
+     - 0.24 %
    * - 8
-     - 25.64
+     - 25.65
      - 25.55
-     - 0.36 %
+     - 0.39 %
    * - 12
      - 24.54
      - 24.49
-     - 0.20 %
+     - 0.23 %
    * - 15
-     - 22.49
+     - 22.50
      - 22.58
-     - 0.43 %
+     - 0.39 %
 
-The CODE 8 line is a run of the model bench alone on the same day, with the same netlists. At
-CODE 0 the model ends the ring through the body diode with a ratio of 0.27 while the
+The CODE 8 line is the model bench of the CI run named in the README, with the same netlists.
+At CODE 0 the model ends the ring through the body diode with a ratio of 0.27 while the
 transistors leave CP near zero, yet the powers agree within 0.4 %.
 
 Application notes

@@ -61,7 +61,7 @@ after it change documents and the wording of one pending row only. Limits are th
 | flip_lag (-100 to 100) | tt_25C_1v80: 19.65 to 19.66; ss_n40C_1v50: 21.00 to 21.04; ff_85C_1v95: 11.15 to 16.89, every crossing | us | CI |
 | supply_current (at most 3) | tt_25C_1v80: 0.84, met | uA | CI |
 | mismatch_flips (exactly 1), mismatch_ratio (at least 0.45) | one flip in each of the 80 runs (40 samples, both polarities, ss_n40C_1v50), ratios 0.6285 to 0.6292 | | CI |
-| model_agreement (at most 10) | tt_25C_1v80: 0.39 at CODE 8 (model 25.55 uW, transistors 25.65 uW); 0.20 to 0.43 at CODE 0, 4, 12 and 15 in `make model-codes` of 2026-12-23, before this sequencer | % | CI; model-codes record |
+| model_agreement (at most 10) | tt_25C_1v80: 0.39 at CODE 8 (model 25.55 uW, transistors 25.65 uW); 0.23 to 0.39 at CODE 0, 4, 12 and 15 | % | CI; `make model-codes` of 2026-12-24 |
 | comparator_recovery (at most 3, own row) | 1.76 to 2.15 over tt, ss and ff | us | extracted comparator, comparator_offset; CI |
 | offset_sigma (at most 3) | 1.06 in the rectifier's comparator_offset, 1.04 in flip_path's bench (40 samples each) | mV | extracted comparator; CI |
 | switch_resistance (at most 12) | ss_n40C_1v50: 8.36 to 8.45 on the schematic in the main configuration; 7.23 to 7.71 extracted (flip_path) | Ohm | CI |
@@ -94,8 +94,8 @@ record names its netlists and date.
 | `make mode-change` | mode_change.txt | EN dropped 0.8 us into the first width (which it ends at once, ratio -0.03) and inside the hold-off 4 us after the width, then raised 50 us later: one flip at each later crossing, ratio 0.628 to 0.629. Made on 2026-12-24 with the sequencer and bench of the CI run below |
 | `make en-low` | en_low.txt | EN low: no flip, -1.39 uW from the storage into RP. Made with an earlier bridge |
 | `make crossings` | crossings.txt | each block's shortest bench at the crossing corners, and single_flip at VSTORE 1.0 and 1.4 V. Made before the bridge's lvt pfets and the comparator's clamp, when the slow single_flip runs timed out; not run again since |
-| `make model-codes` | model_codes.txt | model bench at CODE 0, 4, 12 and 15, tt_25C_1v80: model against transistor power, 0.20 to 0.43 % apart. Made on 2026-12-23, before arming read the buffered comparator output and before the pilot's tones moved off the 200 ns step; not run again since |
-| `make model-curves` | model_curves.txt | model power against VSTORE and CODE, and the datasheet's two curves |
+| `make model-codes` | model_codes.txt | model bench at CODE 0, 4, 12 and 15, tt_25C_1v80: model against transistor power, 0.23 to 0.39 % apart (transistors 22.50 to 24.88 uW). Made on 2026-12-24 with the sequencer and bench of the CI run above |
+| `make model-curves` | model_curves.txt | model power against VSTORE and CODE with the parameters of model-codes, and the datasheet's two curves, made on 2026-12-24 |
 | `make flip-waveform` | doc/flip_waveform.png | one flip of a transistor run (tt_25C_1v80, CODE 8, VSTORE 1.4 V), made on 2026-12-24 with the sequencer and bench of the CI run below |
 
 ## Running
