@@ -50,7 +50,7 @@ block, including flip_switch, whose extracted netlist slows those benches severa
 (design notes, and the pending list). The figures below name their runs. *CI* is the `.ci/run`
 of e5c71ff on a clean clone with an empty HOME on 2026-12-24, which ended with biasflip
 SIGNOFF OPEN (switch_stress, listed in signoff/pending) and flip_path SIGNOFF PASS. The commits
-after it change documents and the wording of one pending row only. Limits are the specification's.
+after it change documents, records and the wording of one pending row only. Limits are the specification's.
 
 | Row | Figure | Unit | Netlist, run |
 |---|---|---|---|
@@ -90,13 +90,13 @@ record names its netlists and date.
 
 | Target | Record | What it shows |
 |---|---|---|
-| `make power-up` | power_up.txt | VDD ramped in 10 us with the harvester running and RST_N released 2 us (reference still settling, bias within 1 % only at 19.1 us) and 20 us after the ramp: one flip at each of the three crossings in both runs, lag 19.7 us, ratio 0.628 to 0.629. Made on 2026-12-24 with the sequencer and bench of the CI run below |
-| `make mode-change` | mode_change.txt | EN dropped 0.8 us into the first width (which it ends at once, ratio -0.03) and inside the hold-off 4 us after the width, then raised 50 us later: one flip at each later crossing, ratio 0.628 to 0.629. Made on 2026-12-24 with the sequencer and bench of the CI run below |
+| `make power-up` | power_up.txt | VDD ramped in 10 us with the harvester running and RST_N released 2 us (reference still settling, bias within 1 % only at 19.1 us) and 20 us after the ramp: one flip at each of the three crossings in both runs, lag 19.7 us, ratio 0.628 to 0.629. Made on 2026-12-24 with the sequencer and bench of the CI run above |
+| `make mode-change` | mode_change.txt | EN dropped 0.8 us into the first width (which it ends at once, ratio -0.03) and inside the hold-off 4 us after the width, then raised 50 us later: one flip at each later crossing, ratio 0.628 to 0.629. Made on 2026-12-24 with the sequencer and bench of the CI run above |
 | `make en-low` | en_low.txt | EN low: no flip, -1.39 uW from the storage into RP. Made with an earlier bridge |
 | `make crossings` | crossings.txt | each block's shortest bench at the crossing corners, and single_flip at VSTORE 1.0 and 1.4 V. Made before the bridge's lvt pfets and the comparator's clamp, when the slow single_flip runs timed out; not run again since |
 | `make model-codes` | model_codes.txt | model bench at CODE 0, 4, 12 and 15, tt_25C_1v80: model against transistor power, 0.23 to 0.39 % apart (transistors 22.50 to 24.88 uW). Made on 2026-12-24 with the sequencer and bench of the CI run above |
 | `make model-curves` | model_curves.txt | model power against VSTORE and CODE with the parameters of model-codes, and the datasheet's two curves, made on 2026-12-24 |
-| `make flip-waveform` | doc/flip_waveform.png | one flip of a transistor run (tt_25C_1v80, CODE 8, VSTORE 1.4 V), made on 2026-12-24 with the sequencer and bench of the CI run below |
+| `make flip-waveform` | doc/flip_waveform.png | one flip of a transistor run (tt_25C_1v80, CODE 8, VSTORE 1.4 V), made on 2026-12-24 with the sequencer and bench of the CI run above |
 
 ## Running
 
