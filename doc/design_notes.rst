@@ -104,8 +104,8 @@ Spurious flips at the arming edge
    started mid-cycle. The saved runs of the earlier trial with buffered arming had shown the
    step faults above, which the pilot has mended since. Arming now reads the same buffered DET
    as the request gate, so an arm can only set once the request gate sees the comparator low.
-   With it the same sample flips once (ratio 0.6288, 305 s), in a run of its saved deck with
-   the final sequencer and bench.
+   With it the same sample flips once (ratio 0.6288), in runs of its saved deck both before
+   and after the change of the entry on the pilot aliased by the largest step (243 s after).
 
 Missed crossing at ff_85C_1v95
    With the pilot switched on at once, the harvest bench at ff_85C_1v95 flipped at the crossings
@@ -158,7 +158,16 @@ Pilot aliased by the largest step
    shrank. Over the first 4.8 ms of that run 364 such steps covered 73 of the 134 us that the
    slower tone was on. The tones are now 0.973 GHz and 9.1 MHz, which no step of 200 ns or
    less sees at one phase; the other steps under the slower tone were 4 to 8 ns, so the run
-   gains about 15,000 steps on its 93,000.
+   should gain about 15,000 steps on its 93,000 (an estimate from that record). With the new
+   tones the saved decks of samples 6 (polarity -1), 27 and 38 flip once (ratios 0.6288), and
+   the CI run of e5c71ff gives one flip in each of the 80 mismatch runs and four flips in each
+   harvest (schematic, comparator extracted).
+
+CI stopped before its tests
+   The first clean-clone CI run of this change stopped after 6 s: .ci/run installed Debian's
+   python3-pytest, which serves /usr/bin/python3, while make test runs the python3 on PATH,
+   here the pyenv interpreter. .ci/run now installs pytest with that interpreter's pip, falls
+   back to the Debian package, and stops with a message if pytest still cannot be imported.
 
 Second gate's flop at power-up
    The flop that holds the second gate is cleared only when the hold-off expires, so an

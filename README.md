@@ -56,15 +56,15 @@ after it change documents, records and the wording of one pending row only. Limi
 |---|---|---|---|
 | power_typical (at least 22) | tt_25C_1v80: 25.65, met | uW | comparator extracted, rest schematic; CI |
 | power (at least 22, every corner) | tt_25C_1v80: 25.65; ss_n40C_1v50: 25.69; ff_85C_1v95: 25.25, met; four flips in each | uW | comparator extracted, rest schematic; CI |
-| power_stretch (at least 26) | tt_25C_1v80: 25.65, missed (stretch) | uW | CI |
-| flip_ratio (at least 0.55) | tt_25C_1v80: 0.6283 to 0.6288; ss_n40C_1v50: 0.6288 to 0.6290; ff_85C_1v95: 0.6160 to 0.6166, every crossing | | CI |
-| flip_lag (-100 to 100) | tt_25C_1v80: 19.65 to 19.66; ss_n40C_1v50: 21.00 to 21.04; ff_85C_1v95: 11.15 to 16.89, every crossing | us | CI |
-| supply_current (at most 3) | tt_25C_1v80: 0.84, met | uA | CI |
-| mismatch_flips (exactly 1), mismatch_ratio (at least 0.45) | one flip in each of the 80 runs (40 samples, both polarities, ss_n40C_1v50), ratios 0.6285 to 0.6292 | | CI |
-| model_agreement (at most 10) | tt_25C_1v80: 0.39 at CODE 8 (model 25.55 uW, transistors 25.65 uW); 0.23 to 0.39 at CODE 0, 4, 12 and 15 | % | CI; `make model-codes` of 2026-12-24 |
+| power_stretch (at least 26) | tt_25C_1v80: 25.65, missed (stretch) | uW | comparator extracted, rest schematic; CI |
+| flip_ratio (at least 0.55) | tt_25C_1v80: 0.6283 to 0.6288; ss_n40C_1v50: 0.6288 to 0.6290; ff_85C_1v95: 0.6160 to 0.6166, every crossing | | comparator extracted, rest schematic; CI |
+| flip_lag (-100 to 100) | tt_25C_1v80: 19.65 to 19.66; ss_n40C_1v50: 21.00 to 21.04; ff_85C_1v95: 11.15 to 16.89, every crossing | us | comparator extracted, rest schematic; CI |
+| supply_current (at most 3) | tt_25C_1v80: 0.84, met | uA | comparator extracted, rest schematic; CI |
+| mismatch_flips (exactly 1), mismatch_ratio (at least 0.45) | one flip in each of the 80 runs (40 samples, both polarities, ss_n40C_1v50), ratios 0.6285 to 0.6292 | | comparator extracted, rest schematic; CI |
+| model_agreement (at most 10) | tt_25C_1v80: 0.39 at CODE 8 (model 25.55 uW, transistors 25.65 uW); 0.23 to 0.39 at CODE 0, 4, 12 and 15 | % | model against transistors (comparator extracted, rest schematic); CI and `make model-codes` of 2026-12-24 |
 | comparator_recovery (at most 3, own row) | 1.76 to 2.15 over tt, ss and ff | us | extracted comparator, comparator_offset; CI |
 | offset_sigma (at most 3) | 1.06 in the rectifier's comparator_offset, 1.04 in flip_path's bench (40 samples each) | mV | extracted comparator; CI |
-| switch_resistance (at most 12) | ss_n40C_1v50: 8.36 to 8.45 on the schematic in the main configuration; 7.23 to 7.71 extracted (flip_path) | Ohm | CI |
+| switch_resistance (at most 12) | ss_n40C_1v50: 8.36 to 8.45 on the schematic in the main configuration; 7.23 to 7.71 extracted (flip_path) | Ohm | schematic and extracted; CI |
 | own single_flip rows at ss_n40C_1v50 | one flip in every case; pins -0.73 V to VSTORE + 0.72 V at CODE 0 and 15; CODE 0 within -0.233 V and VSTORE + 0.189 V; RST_N low at the ring's peak: second gate 15.0 to 15.1 us after the first, pins -0.23 V to VSTORE + 0.22 V; switch_stress -0.033 to -0.065 V, missed | | schematic, single_flip; CI |
 | reset_unknowns, reset_outputs | 0 unknown of 4 outputs after reset and the first hold-off | | synthesised netlist, kit cell models, Icarus; CI |
 | flow_setup_slack, flow_hold_slack, flow_violations | setup 54.05 ns, hold 0.192 ns (worst of ss_n40C_1v44 and ff_n40C_1v95, 5 % derate), 0 violations | | routed sequencer, stock OpenROAD flow; CI |
@@ -73,7 +73,7 @@ after it change documents, records and the wording of one pending row only. Limi
 Faults: a sequencer width slip (sequencer_widths), the reference's core device entered with
 its finger width (reference_startup), a switch device entered with L 1.8 um for 0.18 um
 (switch_resistance: 24 to 117 Ohm at ss_n40C_1v50 in a switch_ron run of the patched copy,
-against 12; the same copy gave a flip ratio of 0.268 at tt_25C_1v80 in single_flip), and a comparator
+against 12, schematic), and a comparator
 dummy on VDD in the drawn layout (LVS in flip_path). CI caught all four (3 of 3 in biasflip,
 1 of 1 in flip_path).
 
