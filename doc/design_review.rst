@@ -139,8 +139,9 @@ Second round: widths far from the half period
      - The opened device blocks VSTORE + 1.6 V after a kick
      - Serious
      - Opening order of item 12. The datasheet limits CODE to the half period
-     - ``single_flip`` vds and vdg maxima, row switch_stress (pending: 23 to 66 mV above VDD
-       at CODE 0 and 8 while the device conducts, design notes)
+     - ``single_flip`` vds and vdg maxima, row switch_stress (pending: 33 to 65 mV above VDD
+       at CODE 0 and 8 at ss_n40C_1v50 while the device conducts, schematic, CI run named in
+       the README; design notes)
    * - 17
      - CLK_REQ held 6.4 us after the switch opens
      - Serious
