@@ -58,6 +58,13 @@ if flip_start gt 0
     meas tran after find cp_voltage at=$&after_time
     let ratio = -after / before
     echo "flip_ratio = $&ratio"
+
+* inductor current as the first gate opens, positive while it still flows the way the
+* ring started and negative once it has reversed, so it tells on which side of the half
+* period the width ended
+    meas tran il_open find i(lx) at=$&first_open
+    let il_open_ma = 1e3 * il_open * before / abs(before)
+    echo "il_open_ma = $&il_open_ma"
   else
     echo "the switch never opened after $&flip_start s"
   end
@@ -116,6 +123,8 @@ let boot_max = vecmax(boot - outside)
 echo "cs_min_v = $&cs_min"
 echo "cs_max_v = $&cs_max"
 echo "boot_max_v = $&boot_max"
+let boot_low = vecmin(boot - cs + outside)
+echo "boot_low_v = $&boot_low"
 let vds_lx = vecmax(abs(v(lx) - cs) - outside)
 let vds_inn = vecmax(abs(v(inn) - cs) - outside)
 let vdg_lx = vecmax(abs(v(lx) - v(xdut.xswitch.glx)) - outside)

@@ -69,7 +69,7 @@ ilx 0 lx pwl(0 0
 + 170.3u 0 170.32u 5m 171.5u 5m 171.52u 0)
 
 xdut lx inn on_lx on_inn vdd_pin vstore 0 cs boot flip_switch
-xwells boot cs vstore 0 flip_switch_wells
+xwells boot cs vstore 0 lx inn flip_switch_wells
 
 .save v(vdd) v(lx) v(inn) v(on_lx) v(on_inn) v(cs) v(boot) v(xdut.glx) v(xdut.ginn)
 + i(vinn) i(vidd) i(vlxm)

@@ -51,13 +51,13 @@ def test_harvest_short_record_fails():
 
 
 @pytest.mark.parametrize(
-    "case, ratio, arm, inp_max, inn_max, vds_inn",
+    "case, ratio, arm, inp_max, inn_max, vds_inn, il_open",
     [
-        ("single_flip_from_n", 0.62, 80, 1.2, 0.744, 0.844),
-        ("single_flip_from_p", 0.58, 120, 0.696, 1.2, 1.2),
+        ("single_flip_from_n", 0.62, 80, 1.2, 0.744, 0.844, 1.5),
+        ("single_flip_from_p", 0.58, 120, 0.696, 1.2, 1.2, -0.8),
     ],
 )
-def test_single_flip_known_waveforms(case, ratio, arm, inp_max, inn_max, vds_inn):
+def test_single_flip_known_waveforms(case, ratio, arm, inp_max, inn_max, vds_inn, il_open):
     result, figures = run_case(case)
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["flips"] == [1]
@@ -71,6 +71,8 @@ def test_single_flip_known_waveforms(case, ratio, arm, inp_max, inn_max, vds_inn
     assert figures["cs_min_v"] == [pytest.approx(-0.1, abs=1e-3)]
     assert figures["cs_max_v"] == [pytest.approx(0.55, abs=1e-3)]
     assert figures["boot_max_v"] == [pytest.approx(2.35, abs=1e-3)]
+    assert figures["boot_low_v"] == [pytest.approx(1.7, abs=1e-3)]
+    assert figures["il_open_ma"] == [pytest.approx(il_open, abs=1e-3)]
     assert figures["vds_lx_max_v"] == [pytest.approx(1.2, abs=1e-3)]
     assert figures["vds_inn_max_v"] == [pytest.approx(vds_inn, abs=1e-3)]
     assert figures["vdg_lx_max_v"] == [pytest.approx(1.85, abs=1e-3)]

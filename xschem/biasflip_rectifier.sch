@@ -40,6 +40,8 @@ C {lab_pin.sym} 710 -420 0 0 {name=l68 lab=SW_BOOT}
 C {lab_pin.sym} 710 -380 0 0 {name=l69 lab=SW_CS}
 C {lab_pin.sym} 890 -420 0 1 {name=l70 lab=VSTORE}
 C {lab_pin.sym} 890 -380 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 710 -340 0 0 {name=l72 lab=LX}
+C {lab_pin.sym} 890 -340 0 1 {name=l73 lab=INN}
 T {well junctions of the switch's deep n-wells} 710 -500 0 0 0.2 0.2 {}
 C {comparator.sym} 0 0 0 0 {name=xdetp}
 C {lab_pin.sym} -90 -40 0 0 {name=l12 lab=INP}
