@@ -65,6 +65,34 @@ if flip_start gt 0
     meas tran il_open find i(lx) at=$&first_open
     let il_open_ma = 1e3 * il_open * before / abs(before)
     echo "il_open_ma = $&il_open_ma"
+
+* where one flip's energy goes, from the closing to 1 us after the first opening, when the
+* body diode or the clamps have ended the ring: CP before and after, the inductor's
+* resistance, the switch with LX's clamps and snubber, the storage's share, and the rest
+* (bridge, RP, harvester)
+    let ring_end = first_open + 1u
+    let cp_farad = @cp[capacitance]
+    let rlx_ohm = @rlx[resistance]
+    meas tran cp_end find cp_voltage at=$&ring_end
+    let in_flip = (time ge before_time) and (time le ring_end)
+    let inductor_power = in_flip * rlx_ohm * i(lx) * i(lx)
+    let switch_power = in_flip * (v(lx) - v(inn)) * i(lx)
+    let storage_power = -in_flip * v(vstore_pin) * i(vist)
+    meas tran e_inductor integ inductor_power from=$&before_time to=$&ring_end
+    meas tran e_switch integ switch_power from=$&before_time to=$&ring_end
+    meas tran e_storage integ storage_power from=$&before_time to=$&ring_end
+    let e_cp_before_nj = 1e9 * 0.5 * cp_farad * before * before
+    let e_cp_after_nj = 1e9 * 0.5 * cp_farad * cp_end * cp_end
+    let e_inductor_nj = 1e9 * e_inductor
+    let e_switch_nj = 1e9 * e_switch
+    let e_storage_nj = 1e9 * e_storage
+    let e_rest_nj = e_cp_before_nj + e_storage_nj - e_cp_after_nj - e_inductor_nj - e_switch_nj
+    echo "e_cp_before_nj = $&e_cp_before_nj"
+    echo "e_cp_after_nj = $&e_cp_after_nj"
+    echo "e_inductor_nj = $&e_inductor_nj"
+    echo "e_switch_nj = $&e_switch_nj"
+    echo "e_storage_nj = $&e_storage_nj"
+    echo "e_rest_nj = $&e_rest_nj"
   else
     echo "the switch never opened after $&flip_start s"
   end

@@ -17,7 +17,7 @@ Brst rst_n 0 i = 0.1*v(rst_n)*(0.5 + 0.5*tanh(30*(v(trip) - 0.5)))
 + *(0.5 - 0.5*tanh(30*(v(timer) - {1e6*rst_low})))
 
 .save v(inp) v(inn) v(lx) v(vdd) v(xdut.on_lx) v(xdut.on_inn) v(xdut.det_p) v(xdut.det_n) v(xdut.hold)
-+ v(xdut.sw_cs) v(xdut.sw_boot) v(xdut.xswitch.glx) v(xdut.xswitch.ginn) v(vstore_pin) i(lx)
++ v(xdut.sw_cs) v(xdut.sw_boot) v(xdut.xswitch.glx) v(xdut.xswitch.ginn) v(vstore_pin) i(lx) i(vist)
 
 .control
 set num_threads=1

@@ -97,6 +97,27 @@ def test_single_flip_margins(case, pin_min, pin_over, headroom):
     assert figures["switch_headroom_v"] == [pytest.approx(headroom, abs=1e-3)]
 
 
+@pytest.mark.parametrize(
+    "case, after, switch",
+    [
+        ("single_flip_from_n", 3.3212, -3.196),
+        ("single_flip_from_p", 2.9065, 3.196),
+    ],
+)
+def test_single_flip_energy_known_waveforms(case, after, switch):
+    result, figures = run_case(case)
+    assert result.returncode == 0, result.stdout + result.stderr
+    inductor = 0.02 ** 2 * 4.29 * 1.598e-6 * 1e9
+    storage = 1.2 * 0.1e-3 * 1.599e-6 * 1e9
+    assert figures["e_cp_before_nj"] == [pytest.approx(8.64, abs=1e-3)]
+    assert figures["e_cp_after_nj"] == [pytest.approx(after, abs=1e-3)]
+    assert figures["e_inductor_nj"] == [pytest.approx(inductor, abs=0.02)]
+    assert figures["e_switch_nj"] == [pytest.approx(switch, abs=0.02)]
+    assert figures["e_storage_nj"] == [pytest.approx(storage, abs=1e-3)]
+    rest = 8.64 + storage - after - inductor - switch
+    assert figures["e_rest_nj"] == [pytest.approx(rest, abs=0.04)]
+
+
 def test_single_flip_short_record_fails():
     result, figures = run_case("single_flip_truncated")
     assert result.returncode != 0

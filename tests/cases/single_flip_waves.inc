@@ -3,8 +3,9 @@
 * comparator dips during the flip, which the hold-off blanks, and falls for good at its
 * own time after it (arm_p and arm_n, in us). Kicks of 10 ns, none by default, raise a pin
 * at up_at or lower it at 300 us, and shift the common source or the INN gate in the flip.
-* The inductor's current rings up to 20 mA the way CP drives it and is il_end (signed as the
-* bench's Lx) for 10 ns from the first opening at f + 1.6 us.
+* The inductor carries 20 mA the way CP drives it while the switch is closed, and il_end
+* (signed as the bench's Lx) for 10 ns from the first opening at f + 1.6 us. The storage feeds 0.1 mA into the
+* flip while the switch is closed.
 .param f=210u
 .param il_end=0 lx_up=0 lx_down=0 inp_up=0 inp_down=0 inn_up=0 inn_down=0 up_at=180u cs_kick=0 ginn_kick=0
 .param ta={f} tb={f + 1n} tc={f + 1.6u} td={f + 1.6u + 1n} te={f + 1.9u} tf={f + 1.9u + 1n}
@@ -12,10 +13,14 @@
 .param endp={pol > 0 ? 0 : 1.2*ratio} endn={pol > 0 ? 1.2*ratio : 0}
 
 vdd vdd 0 1.8
-vstore vstore_pin 0 1.2
+vstore vstore_node 0 1.2
+vist vstore_pin vstore_node 0
+istore vstore_pin 0 pwl(0 0 {tb} 0 {tb + 1n} 0.1m {tc} 0.1m {tc + 1n} 0)
+cp inp inn 12n
+rlx rlx_end 0 4.29
 vinp inp_wave 0 pwl(0 {high} {ta} {high} {tb} 0.6 {tc} 0.6 {td} {endp} 1 {endp})
 vinn inn_wave 0 pwl(0 {low} {ta} {low} {tb} 0.6 {tc} 0.6 {td} {endn} 1 {endn})
-iil 0 il_node pwl(0 0 {ta} 0 {tb} 0 {f + 0.8u} {pol*20m} {tc} {il_end} {tc + 10n} {il_end} {tc + 11n} 0)
+iil 0 il_node pwl(0 0 {ta} 0 {tb} {pol*20m} {tc - 1n} {pol*20m} {tc} {il_end} {tc + 10n} {il_end} {tc + 11n} 0)
 lx il_node 0 1n
 vlx lx_wave 0 pwl(0 1.6 149u 1.6 149.001u 1.2 {ta} 1.2 {tb} 0.5 {tc} 0.5 {td} -0.45 {te} -0.45 {tf} 0 1 0)
 
