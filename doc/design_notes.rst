@@ -443,3 +443,25 @@ CI past its time limit
    * The whole-block decks use ngspice's KLU solver, which ran a 60 us single_flip test 1.5
      times faster (58 s against 86 s). The power-up deck keeps the default solver, because with
      KLU its VDD ramp stopped at 0.33 us with "timestep too small".
+
+Vertical NPN under the switch drains
+   The switch's isolated p-well (on CS) sat in a deep n-well tied to BOOT, so each n+ drain,
+   the p-well and the deep n-well form the kit's npn_05v5 with its collector on the bootstrap.
+   No netlist held it. It was added to flip_switch_wells as 60 units of npn_05v5 (1 by 1 um)
+   for each device's drain, about its drawn drain area, and single_flip was run on the
+   schematic switch at CODE 0, polarity -1 and VSTORE 1.0 V, and at CODE 8 with RST_N taken
+   low at the ring's peak (``signoff sim`` of single_flip, 2026-12-24):
+
+   ============================  ==================  =======================  =====================
+   Case                          BOOT less CS, min   pins (LX, INP, INN)      flips, ratio
+   ============================  ==================  =======================  =====================
+   ss_n40C_1v50, CODE 0          1.372 V             -0.232 to 1.004 V        1, -0.083 (50 ns)
+   ss_n40C_1v50, reset, pol. 1   1.347 V             -0.019 to 1.417 V        1, 0.078 (50 ns)
+   ss_n40C_1v50, reset, pol. -1  1.347 V             -0.223 to 1.208 V        1, 0.078 (50 ns)
+   ff_85C_1v95, CODE 0           no figure           no figure                0
+   ============================  ==================  =======================  =====================
+
+   The bootstrap starts each flip at VDD (1.5 V), so the parasitic takes about 0.13 to 0.15 V
+   from it while the early device's body diode carries the rest of the ring. At ff_85C_1v95 the
+   operating point failed (gmin and source stepping both failed), the transient started with
+   VSTORE at 0.86 V, and no flip came in 500 us.
