@@ -348,7 +348,7 @@ row $region_c VSS
 set c_end $cursor
 rail mvpsd mvpsc $c_start [expr {$c_end - 0.6}]
 
-# switch domain: deep n-well on BOOT, isolated p-well on CS
+# switch domain: isolated p-well on CS, its deep n-well tied to CS too
 set dnw_x0 [expr {max($cursor + 4.0, 4 * ($mim_w + 1.2) + 7.0)}]
 set sw_x0 [expr {$dnw_x0 + 3.5}]
 set cursor $sw_x0
@@ -361,12 +361,6 @@ set d_end $cursor
 rail psd psc $d_start [expr {$d_end - 3.2}]
 rail mvpsd mvpsc [expr {$d_end - 2.6}] [expr {$d_end - 0.6}]
 rect m1 $d_start $rail_y [expr {$d_end - 0.6}] [expr {$rail_y + 0.5}]
-set cursor [expr {$cursor + 2.0}]
-set e_start $cursor
-tie BOOT
-row $region_e BOOT
-set e_end $cursor
-rail nsd nsc $e_start [expr {$e_end - 0.6}]
 
 # switch fingers in the order LX, CS, INN, CS, so both devices share each CS strip.
 # Two columns of contacts and vias on the LX and INN strips halve the contact
@@ -521,14 +515,21 @@ lassign $rh_lx x1 y1 x2 y2
 rh_pad GLX [expr {$x1 + 0.175}] $y1
 rh_pad CS [expr {$x2 - 0.175}] $y1
 
-set dnw_x1 [expr {max($e_end + 2.5, $x2 + 3.0)}]
+set dnw_x1 [expr {max($d_end + 3.0, $x2 + 3.0)}]
 set dnw_y0 [expr {$cb_y0 - 3.0}]
 set dnw_y1 [expr {$row_top + 2.1}]
 dnw_ring $dnw_x0 $dnw_y0 $dnw_x1 $dnw_y1 {bottom right}
-rect nwell [expr {$e_start - 0.6}] [expr {$rail_y - 0.4}] $e_end $dnw_y1
 
-# charger devices in their own n-well on BOOT
+# floating drivers' pfets and the charger outside the deep n-well, each in an n-well on BOOT.
+# The thick-oxide marker takes in the whole n-well of a thick device, so the two wells are apart
 set cursor [expr {$dnw_x1 + 5.5}]
+set e_start $cursor
+tie BOOT
+row $region_e BOOT
+set e_end $cursor
+rail nsd nsc $e_start [expr {$e_end - 0.6}]
+rect nwell [expr {$e_start - 0.6}] [expr {$rail_y - 0.4}] $e_end [expr {$row_top + 0.3}]
+set cursor [expr {$cursor + 3.5}]
 set f_start $cursor
 tie BOOT
 row $region_f BOOT
@@ -537,7 +538,7 @@ rail mvnsd mvnsc $f_start [expr {$f_end - 0.6}]
 rect nwell [expr {$f_start - 0.6}] [expr {$rail_y - 0.4}] $f_end [expr {$row_top + 0.3}]
 
 # risers of the switch domain
-riser BOOT [expr {$dnw_x1 - 0.35}] [expr {$dnw_y1 - 3.0}]
+riser CS [expr {$dnw_x1 - 0.35}] [expr {$dnw_y1 - 3.0}]
 riser BOOT $boot_x [expr {$cb_y1 - 0.5}]
 proc rise2 {net x y} {
     set ty [track_y $net]
@@ -655,7 +656,7 @@ set ports [list \
     VSTORE m1 [list $clh_x0 [expr {$cl_y0 - 1.8}] [expr {$clh_x0 + 0.5}] [expr {$cl_y0 - 1.0}]] \
     VSS m1 [list [expr {$a_start - 1.5}] $rail_y [expr {$a_start - 1.0}] [expr {$rail_y + 0.5}]] \
     CS m1 [list [expr {$sw_x0 - 2.0}] [expr {$sw_y1 + 1.0}] [expr {$sw_x0 - 1.5}] [expr {$sw_y1 + 1.8}]] \
-    BOOT m1 [list [expr {$dnw_x1 - 0.6}] [expr {$dnw_y0 + 5.0}] [expr {$dnw_x1 - 0.1}] [expr {$dnw_y0 + 5.5}]]]
+    BOOT m1 [list [expr {$boot_x - 0.3}] [expr {$cb_y1 - 2.0}] [expr {$boot_x + 0.3}] [expr {$cb_y1 - 1.5}]]]
 set index 1
 foreach {name layer area} $ports {
     tag $name $layer {*}$area $index

@@ -14,8 +14,8 @@ C {iopin.sym} -600 -160 0 0 {name=p7 lab=VSS}
 C {iopin.sym} -600 -120 0 0 {name=p8 lab=CS}
 C {iopin.sym} -600 -80 0 0 {name=p9 lab=BOOT}
 T {bootstrapped switch: two lvt nfets with common source CS in an isolated p-well, gates driven from the floating BOOT/CS supply} -600 -560 0 0 0.3 0.3 {}
-T {deep n-well and its n-well ring on BOOT, so the p-well junction (CS to BOOT) stays reverse biased} -600 -520 0 0 0.25 0.25 {}
-T {CS and BOOT are ports because the junctions of both deep n-wells are in flip_switch_wells, beside this cell: the layout extracts no well diodes} -600 -490 0 0 0.25 0.25 {}
+T {deep n-well and its n-well ring tied to CS, so the vertical NPN under each drain has its collector on its base. The BOOT pfets sit in their own n-well outside it} -600 -520 0 0 0.25 0.25 {}
+T {CS and BOOT are ports for flip_switch_wells, placed beside this cell, which holds the well junctions that the layout does not extract} -600 -490 0 0 0.25 0.25 {}
 T {switch} 0 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MLX L=0.18 W=240 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
