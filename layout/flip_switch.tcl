@@ -1,24 +1,26 @@
 # device sizes, as in xschem/flip_switch.sch
-set sw_w 10.0
+set sw_w 27.0
 set sw_l 0.18
-set sw_nf 24
-set boot_w 500.0
-set boot_l 10.0
-set boot_rows 8
+set sw_nf 10
+set boot_w 390.0
+set boot_l 20.0
+set boot_rows 3
 set boot_nf 5
 set mim_w 25.0
 set mim_l 24.5
-set mim_boot_m 8
+set mim_boot_w 30.0
+set mim_boot_l 27.0
+set mim_boot_columns 3
+set mim_boot_rows 3
 set mim_snub_m 16
 set rh_l 4000.0
 set rh_seg 66.67
 set rsn_l 8.8
-set clh_w 10.0
-set clh_l 0.15
-set clh_nf 40
-set cll_w 10.0
-set cll_l 0.18
-set cll_nf 30
+set cl_w 26.0
+set clh_l 0.25
+set clh_nf 28
+set cll_l 0.15
+set cll_nf 16
 
 # row devices: name, kind, finger width, length, fingers, strip nets, gate
 set region_a {
@@ -56,10 +58,10 @@ set region_b {
     {MC4P pmos 1 0.15 1 {chg_en VDD} chg_b}
 }
 set region_c {
-    {MS_LX mvnmos 0.42 1 1 {lx_set VSS} lx_on}
-    {MR_LX mvnmos 0.42 1 1 {lx_rst VSS} lx_n}
-    {MS_INN mvnmos 0.42 1 1 {inn_set VSS} inn_on}
-    {MR_INN mvnmos 0.42 1 1 {inn_rst VSS} inn_n}
+    {MS_LX mvnmos 1.5 0.5 1 {lx_set VSS} lx_on}
+    {MR_LX mvnmos 1.5 0.5 1 {lx_rst VSS} lx_n}
+    {MS_INN mvnmos 1.5 0.5 1 {inn_set VSS} inn_on}
+    {MR_INN mvnmos 1.5 0.5 1 {inn_rst VSS} inn_n}
     {MPD mvnmos 4 0.5 1 {CS VSS} pd}
 }
 set region_d {
@@ -76,12 +78,12 @@ set region_dmv {
     {MQN mvnmos 1 0.5 1 {chg_n CS} chg_en}
 }
 set region_e {
-    {MLP1_LX pmos 0.42 2 1 {lx_set BOOT} lx_rst}
-    {MLP2_LX pmos 0.42 2 1 {lx_rst BOOT} lx_set}
+    {MLP1_LX pmos 0.42 0.25 1 {lx_set BOOT} lx_rst}
+    {MLP2_LX pmos 0.42 0.25 1 {lx_rst BOOT} lx_set}
     {MD1P_LX pmos 2 0.15 1 {lx_drv BOOT} lx_rst}
     {MD2P_LX pmoshvt 4 0.15 2 {BOOT GLX BOOT} lx_drv}
-    {MLP1_INN pmos 0.42 2 1 {inn_set BOOT} inn_rst}
-    {MLP2_INN pmos 0.42 2 1 {inn_rst BOOT} inn_set}
+    {MLP1_INN pmos 0.42 0.25 1 {inn_set BOOT} inn_rst}
+    {MLP2_INN pmos 0.42 0.25 1 {inn_rst BOOT} inn_set}
     {MD1P_INN pmos 2 0.15 1 {inn_drv BOOT} inn_rst}
     {MD2P_INN pmoshvt 4 0.15 2 {BOOT GINN BOOT} inn_drv}
 }
@@ -283,9 +285,9 @@ proc dnw_ring {x1 y1 x2 y2 sides} {
 }
 
 # MIM array: metal3 bottom plate, metal4 top plate over the contacts
-proc mim_array {x0 y0 columns rows} {
-    set pitch_x [expr {$::mim_w + 1.2}]
-    set pitch_y [expr {$::mim_l + 1.2}]
+proc mim_array {x0 y0 columns rows w l} {
+    set pitch_x [expr {$w + 1.2}]
+    set pitch_y [expr {$l + 1.2}]
     set x2 [expr {$x0 + $columns * $pitch_x - 1.2}]
     set y2 [expr {$y0 + $rows * $pitch_y - 1.2}]
     rect m3 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
@@ -293,8 +295,8 @@ proc mim_array {x0 y0 columns rows} {
         for {set j 0} {$j < $rows} {incr j} {
             set a [expr {$x0 + $i * $pitch_x}]
             set b [expr {$y0 + $j * $pitch_y}]
-            rect mimcap $a $b [expr {$a + $::mim_w}] [expr {$b + $::mim_l}]
-            rect mimcc [expr {$a + 0.5}] [expr {$b + 0.5}] [expr {$a + $::mim_w - 0.5}] [expr {$b + $::mim_l - 0.5}]
+            rect mimcap $a $b [expr {$a + $w}] [expr {$b + $l}]
+            rect mimcc [expr {$a + 0.5}] [expr {$b + 0.5}] [expr {$a + $w - 0.5}] [expr {$b + $l - 0.5}]
         }
     }
     rect m4 $x0 $y0 $x2 $y2
@@ -348,8 +350,26 @@ row $region_c VSS
 set c_end $cursor
 rail mvpsd mvpsc $c_start [expr {$c_end - 0.6}]
 
+# floating drivers' pfets and the charger beside the deep n-well, each in an n-well on BOOT.
+# The thick-oxide marker takes in the whole n-well of a thick device, so the two wells are apart.
+# The level shifters' latch nodes run between regions c, e and d, so the three sit together
+set cursor [expr {$cursor + 3.0}]
+set e_start $cursor
+tie BOOT
+row $region_e BOOT
+set e_end $cursor
+rail nsd nsc $e_start [expr {$e_end - 0.6}]
+rect nwell [expr {$e_start - 0.6}] [expr {$rail_y - 0.4}] $e_end [expr {$row_top + 0.3}]
+set cursor [expr {$cursor + 3.5}]
+set f_start $cursor
+tie BOOT
+row $region_f BOOT
+set f_end $cursor
+rail mvnsd mvnsc $f_start [expr {$f_end - 0.6}]
+rect nwell [expr {$f_start - 0.6}] [expr {$rail_y - 0.4}] $f_end [expr {$row_top + 0.3}]
+
 # switch domain: isolated p-well on CS, its deep n-well tied to CS too
-set dnw_x0 [expr {max($cursor + 4.0, 4 * ($mim_w + 1.2) + 7.0)}]
+set dnw_x0 [expr {max($f_end + 5.0, 4 * ($mim_w + 1.2) + 7.0)}]
 set sw_x0 [expr {$dnw_x0 + 3.5}]
 set cursor $sw_x0
 set d_start $cursor
@@ -434,7 +454,19 @@ foreach cx $sw_strips {
     incr j
 }
 
-# gate bars, CS bar with the p-well tap, and the wide LX and INN buses
+# gate bars, CS bar with the p-well tap, and the wide LX and INN buses. A second
+# p-well tap below the fingers, reached in li from the CS strips, keeps every
+# point of the long fingers within the latch-up distance of a tap
+rect psd [expr {$sw_x0 - 1.5}] [expr {$sw_y0 - 1.7}] $sw_x1 [expr {$sw_y0 - 1.1}]
+rect psc [expr {$sw_x0 - 1.3}] [expr {$sw_y0 - 1.485}] [expr {$sw_x1 - 0.2}] [expr {$sw_y0 - 1.315}]
+rect li [expr {$sw_x0 - 1.5}] [expr {$sw_y0 - 1.65}] $sw_x1 [expr {$sw_y0 - 1.15}]
+set j 0
+foreach cx $sw_strips {
+    if {$j % 2 == 1} {
+        rect li [expr {$cx - 0.085}] [expr {$sw_y0 - 1.2}] [expr {$cx + 0.085}] $sw_y0
+    }
+    incr j
+}
 rect m2 [expr {$sw_x0 - 0.2}] [expr {$sw_y1 + 0.2}] [expr {$sw_x1 + 1.3}] [expr {$sw_y1 + 0.6}]
 rect m2 [expr {$sw_x0 + 1.0}] [expr {$sw_y0 - 0.6}] [expr {$sw_x1 + 2.8}] [expr {$sw_y0 - 0.2}]
 rect psd [expr {$sw_x0 - 1.5}] [expr {$sw_y1 + 1.1}] $sw_x1 [expr {$sw_y1 + 1.7}]
@@ -477,6 +509,12 @@ for {set r 0} {$r < $boot_rows} {incr r} {
     rect m1 [expr {$cb_x0 + 0.1}] [expr {$yt + 0.27}] [expr {$cb_x1 + 1.6}] [expr {$yt + 0.56}]
     rect mcon [expr {$cb_x0 + 0.2}] [expr {$yt + 0.33}] [expr {$cb_x1 - 0.2}] [expr {$yt + 0.5}]
 }
+set yb $cb_y1
+rect psd [expr {$cb_x0 - 1.0}] $yb $cb_x1 [expr {$yb + 0.6}]
+rect li [expr {$cb_x0 - 1.0}] [expr {$yb + 0.05}] $cb_x1 [expr {$yb + 0.55}]
+rect psc [expr {$cb_x0 - 0.8}] [expr {$yb + 0.215}] [expr {$cb_x1 - 0.2}] [expr {$yb + 0.385}]
+rect m1 [expr {$cb_x0 - 1.6}] $yb $cb_x1 [expr {$yb + 0.6}]
+rect mcon [expr {$cb_x0 - 0.8}] [expr {$yb + 0.215}] [expr {$cb_x1 - 0.2}] [expr {$yb + 0.385}]
 set cs_x [expr {$cb_x0 - 1.3}]
 set boot_x [expr {$cb_x1 + 1.3}]
 rect m1 [expr {$cs_x - 0.3}] $cb_y0 [expr {$cs_x + 0.3}] [expr {$sw_y1 + 1.8}]
@@ -485,7 +523,7 @@ rect m1 [expr {$boot_x - 0.3}] [expr {$cb_y0 + $cb_fw + 1.2}] [expr {$boot_x + 0
 # MIM over it, metal3 plate on CS, metal4 plate on BOOT
 set mim_x0 [expr {$cb_x0 + 1.0}]
 set mim_y0 [expr {$cb_y0 + 2.0}]
-lassign [mim_array $mim_x0 $mim_y0 2 [expr {$mim_boot_m / 2}]] mim_x2 mim_y2
+lassign [mim_array $mim_x0 $mim_y0 $mim_boot_columns $mim_boot_rows $mim_boot_w $mim_boot_l] mim_x2 mim_y2
 rect m3 [expr {$cs_x - 0.4}] [expr {$mim_y0 - 0.5}] $mim_x0 [expr {$mim_y0 + 30.0}]
 foreach y [list [expr {$mim_y0 + 5.0}] [expr {$mim_y0 + 15.0}] [expr {$mim_y0 + 25.0}]] {
     via1_at $cs_x $y
@@ -501,8 +539,9 @@ foreach y [list [expr {$mim_y2 - 17.0}] [expr {$mim_y2 - 13.0}]] {
 # gate hold resistors, one serpentine each, over the CS p-well
 set rh_nx [expr {round($rh_l / $rh_seg)}]
 set rh_x [expr {$cb_x1 + 4.5}]
-set rh_inn [generated sky130_fd_pr__res_high_po_0p35 RH_INN $rh_x $cb_y0 l $rh_seg nx $rh_nx snake 1 guard 0]
-set rh_lx [generated sky130_fd_pr__res_high_po_0p35 RH_LX [expr {$rh_x + 2.0}] [expr {$cb_y0 + $rh_seg + 3.0}] l $rh_seg nx $rh_nx snake 1 guard 0]
+set rh_y0 [expr {$sw_y1 - 2 * ($rh_seg + 3.0)}]
+set rh_inn [generated sky130_fd_pr__res_high_po_0p35 RH_INN $rh_x $rh_y0 l $rh_seg nx $rh_nx snake 1 guard 0]
+set rh_lx [generated sky130_fd_pr__res_high_po_0p35 RH_LX [expr {$rh_x + 2.0}] [expr {$rh_y0 + $rh_seg + 3.0}] l $rh_seg nx $rh_nx snake 1 guard 0]
 proc rh_pad {net x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y + 0.2}] [expr {$x + 0.085}] [expr {$y + 1.96}]
     rect m1 [expr {$x - 0.16}] [expr {$y + 0.14}] [expr {$x + 0.16}] [expr {$y + 2.02}]
@@ -516,26 +555,9 @@ rh_pad GLX [expr {$x1 + 0.175}] $y1
 rh_pad CS [expr {$x2 - 0.175}] $y1
 
 set dnw_x1 [expr {max($d_end + 3.0, $x2 + 3.0)}]
-set dnw_y0 [expr {$cb_y0 - 3.0}]
+set dnw_y0 [expr {min($cb_y0, $rh_y0) - 3.0}]
 set dnw_y1 [expr {$row_top + 2.1}]
 dnw_ring $dnw_x0 $dnw_y0 $dnw_x1 $dnw_y1 {bottom right}
-
-# floating drivers' pfets and the charger outside the deep n-well, each in an n-well on BOOT.
-# The thick-oxide marker takes in the whole n-well of a thick device, so the two wells are apart
-set cursor [expr {$dnw_x1 + 5.5}]
-set e_start $cursor
-tie BOOT
-row $region_e BOOT
-set e_end $cursor
-rail nsd nsc $e_start [expr {$e_end - 0.6}]
-rect nwell [expr {$e_start - 0.6}] [expr {$rail_y - 0.4}] $e_end [expr {$row_top + 0.3}]
-set cursor [expr {$cursor + 3.5}]
-set f_start $cursor
-tie BOOT
-row $region_f BOOT
-set f_end $cursor
-rail mvnsd mvnsc $f_start [expr {$f_end - 0.6}]
-rect nwell [expr {$f_start - 0.6}] [expr {$rail_y - 0.4}] $f_end [expr {$row_top + 0.3}]
 
 # risers of the switch domain
 riser CS [expr {$dnw_x1 - 0.35}] [expr {$dnw_y1 - 3.0}]
@@ -550,15 +572,15 @@ rise2 GLX [expr {$sw_x1 + 1.0}] [expr {$sw_y1 + 0.4}]
 rise2 GINN [expr {$sw_x1 + 2.5}] [expr {$sw_y0 - 0.4}]
 
 # LX clamps below the LX bus: MCLL to VSS, MCLH in its own deep n-well on VSTORE
-set cl_y0 [expr {$sw_y0 - 16.0}]
-set cl_y1 [expr {$cl_y0 + $cll_w}]
+set cl_y1 [expr {$sw_y1 - 6.5}]
+set cl_y0 [expr {$cl_y1 - $cl_w}]
 set cll_x0 4.0
 proc lx_strip {cx y0 y1} {
     rect via1 [expr {$cx - 0.13}] [expr {$y0 + 0.1}] [expr {$cx + 0.13}] [expr {$y1 - 0.1}]
     rect m2 [expr {$cx - 0.185}] $y0 [expr {$cx + 0.185}] $y1
     rect via2 [expr {$cx - 0.14}] [expr {$y0 + 0.15}] [expr {$cx + 0.14}] [expr {$y1 - 0.15}]
 }
-lassign [fingers nmoslvt $cll_x0 $cl_y0 $cll_w $cll_l $cll_nf 0.5] strips gates
+lassign [fingers nmos $cll_x0 $cl_y0 $cl_w $cll_l $cll_nf 0.5] strips gates
 set cll_x1 [expr {[lindex $strips end] + 0.25}]
 rect poly $cll_x0 [expr {$cl_y0 - 0.6}] $cll_x1 [expr {$cl_y0 - 0.2}]
 foreach gx $gates {
@@ -579,13 +601,22 @@ rect li [expr {$cll_x0 - 1.3}] [expr {$cl_y0 - 1.65}] $cll_x1 [expr {$cl_y0 - 1.
 rect psc [expr {$cll_x0 - 1.1}] [expr {$cl_y0 - 1.485}] [expr {$cll_x1 - 0.2}] [expr {$cl_y0 - 1.315}]
 rect m1 [expr {$cll_x0 - 1.6}] [expr {$cl_y0 - 1.8}] $cll_x1 [expr {$cl_y0 - 1.0}]
 rect mcon [expr {$cll_x0 - 1.1}] [expr {$cl_y0 - 1.485}] [expr {$cll_x1 - 0.2}] [expr {$cl_y0 - 1.315}]
+# second taps on the far ends of the clamp fingers, for the latch-up distance
+rect psd [expr {$cll_x0 - 1.3}] [expr {$cl_y1 + 1.1}] $cll_x1 [expr {$cl_y1 + 1.7}]
+rect li [expr {$cll_x0 - 1.3}] [expr {$cl_y1 + 1.15}] $cll_x1 [expr {$cl_y1 + 1.65}]
+rect psc [expr {$cll_x0 - 1.1}] [expr {$cl_y1 + 1.315}] [expr {$cll_x1 - 0.2}] [expr {$cl_y1 + 1.485}]
+foreach {even cx} $strips {
+    if {$cx ne ""} {
+        rect li [expr {$cx - 0.085}] $cl_y1 [expr {$cx + 0.085}] [expr {$cl_y1 + 1.2}]
+    }
+}
 set vss_x [expr {$cll_x0 - 1.0}]
 rect m1 [expr {$vss_x - 0.3}] [expr {$cl_y0 - 4.0}] [expr {$vss_x + 0.3}] [expr {$rail_y + 0.5}]
 rect m1 [expr {$a_start - 1.5}] $rail_y [expr {$vss_x + 0.3}] [expr {$rail_y + 0.5}]
 
 set clh_dnw_x0 [expr {$cll_x1 + 9.0}]
 set clh_x0 [expr {$clh_dnw_x0 + 3.5}]
-lassign [fingers nmoslvt $clh_x0 $cl_y0 $clh_w $clh_l $clh_nf 0.5] strips gates
+lassign [fingers nmos $clh_x0 $cl_y0 $cl_w $clh_l $clh_nf 0.5] strips gates
 set clh_x1 [expr {[lindex $strips end] + 0.25}]
 rect poly $clh_x0 [expr {$cl_y1 + 0.2}] $clh_x1 [expr {$cl_y1 + 0.6}]
 foreach gx $gates {
@@ -608,6 +639,12 @@ rect psc [expr {$clh_x0 + 0.2}] [expr {$cl_y1 + 1.215}] [expr {$clh_x1 - 0.2}] [
 rect m1 $clh_x0 [expr {$cl_y1 + 1.0}] $clh_x1 [expr {$cl_y1 + 1.6}]
 rect mcon [expr {$clh_x0 + 0.2}] [expr {$cl_y1 + 1.215}] [expr {$clh_x1 - 0.2}] [expr {$cl_y1 + 1.385}]
 rect m1 $clh_x0 [expr {$cl_y0 - 1.8}] $clh_x1 [expr {$cl_y0 - 1.0}]
+rect psd $clh_x0 [expr {$cl_y0 - 1.7}] $clh_x1 [expr {$cl_y0 - 1.1}]
+rect li $clh_x0 [expr {$cl_y0 - 1.65}] $clh_x1 [expr {$cl_y0 - 1.15}]
+rect psc [expr {$clh_x0 + 0.2}] [expr {$cl_y0 - 1.485}] [expr {$clh_x1 - 0.2}] [expr {$cl_y0 - 1.315}]
+foreach {cx odd} $strips {
+    rect li [expr {$cx - 0.085}] [expr {$cl_y0 - 1.2}] [expr {$cx + 0.085}] $cl_y0
+}
 set clh_dnw_x1 [expr {$clh_x1 + 3.5}]
 set clh_dnw_y0 [expr {$cl_y0 - 5.0}]
 dnw_ring $clh_dnw_x0 $clh_dnw_y0 $clh_dnw_x1 [expr {$cl_y1 + 3.5}] {bottom}
@@ -621,7 +658,7 @@ via1_at $rsn_x [expr {$y2 - 1.0}]
 via2_at $rsn_x [expr {$y2 - 1.0}]
 set snub_y2 [expr {$cl_y0 - 8.0}]
 set snub_y0 [expr {$snub_y2 - 4 * ($mim_l + 1.2) + 1.2}]
-lassign [mim_array 4.0 $snub_y0 4 [expr {$mim_snub_m / 4}]] snub_x2 snub_y2
+lassign [mim_array 4.0 $snub_y0 4 [expr {$mim_snub_m / 4}] $mim_w $mim_l] snub_x2 snub_y2
 rect m4 [expr {$rsn_x - 1.0}] [expr {$snub_y2 - 2.0}] [expr {$rsn_x + 1.0}] [expr {$y1 + 1.2}]
 via1_at $rsn_x [expr {$y1 + 0.8}]
 via2_at $rsn_x [expr {$y1 + 0.8}]

@@ -17,7 +17,7 @@ T {bootstrapped switch: two lvt nfets with common source CS in an isolated p-wel
 T {deep n-well and its n-well ring tied to CS, so the vertical NPN under each drain has its collector on its base. The BOOT pfets sit in their own n-well outside it} -600 -520 0 0 0.25 0.25 {}
 T {CS and BOOT are ports for flip_switch_wells, placed beside this cell, which holds the well junctions that the layout does not extract} -600 -490 0 0 0.25 0.25 {}
 T {switch} 0 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MLX L=0.18 W=240 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MLX L=0.18 W=270 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -25,8 +25,8 @@ C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=GLX}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=LX}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=CS}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=CS}
-T {about 4.3 Ohm at 1.5 V of drive, ss, -40 C. L 0.18 keeps off leakage near 20 nA at ff, 85 C} 110 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MINN L=0.18 W=240 nf=24 mult=1
+T {about 3.3 Ohm at 1.8 V of drive, typical. L 0.18 keeps off leakage near 20 nA at ff, 85 C. Ten 27 um fingers, the longest that taps at both ends keep within the latch-up distance} 110 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MINN L=0.18 W=270 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l7 lab=CS}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=CS}
 T {matched to MLX, so both polarities ring alike} 110 -10 0 0 0.2 0.2 {}
 T {bootstrap} 0 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=CBOOT L=10 W=500 nf=25 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=CBOOT L=20 W=390 nf=15 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -44,11 +44,11 @@ C {lab_pin.sym} -20 300 0 0 {name=l9 lab=BOOT}
 C {lab_pin.sym} 20 270 0 1 {name=l10 lab=CS}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=CS}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=CS}
-T {5000 um2 of gate, about 42 pF, over 40 times the inversion charge of both switch gates} 110 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CBOOT2 model=cap_mim_m3_1 W=25 L=24.5 MF=8 spiceprefix=X}
+T {7800 um2 of gate, about 65 pF, 80 times the inversion charge of both switch gates. Sized for the sag, which the hold resistors' current adds to. L 20 for few extracted devices} 110 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CBOOT2 model=cap_mim_m3_1 W=30 L=27 MF=9 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 1 {name=l13 lab=BOOT}
 C {lab_pin.sym} 0 530 0 1 {name=l14 lab=CS}
-T {MIM over CBOOT, 10 pF more in the same area. Eight 25 x 24.5 units, 4900 um2 as one 70 x 70} 110 490 0 0 0.2 0.2 {}
+T {MIM over CBOOT, 14.8 pF more in the same area. Nine 30 x 27 units} 110 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1100 0 0 {name=MPD L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -357,7 +357,7 @@ C {lab_pin.sym} 1020 5630 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 1020 5600 0 1 {name=l154 lab=VSS}
 T {half of MC4P, drives only the g5v0 qualifier gates} 1110 5590 0 0 0.2 0.2 {}
 T {GLX driver: level shift, latch in the BOOT/CS domain, two inverters} 2000 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -200 0 0 {name=MS_LX L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -200 0 0 {name=MS_LX L=0.5 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -365,8 +365,8 @@ C {lab_pin.sym} 1980 -200 0 0 {name=l155 lab=lx_on}
 C {lab_pin.sym} 2020 -230 0 1 {name=l156 lab=lx_set}
 C {lab_pin.sym} 2020 -170 0 1 {name=l157 lab=VSS}
 C {lab_pin.sym} 2020 -200 0 1 {name=l158 lab=VSS}
-T {about 20 uA at typical, over four times the latch pfet at every corner} 2110 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 0 0 0 {name=MR_LX L=1 W=0.42 nf=1 mult=1
+T {holds the set node under 0.3 V against the latch pfet at every corner. About 0.12 mA from CS while ON is high} 2110 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 0 0 0 {name=MR_LX L=0.5 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -375,7 +375,7 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l160 lab=lx_rst}
 C {lab_pin.sym} 2020 30 0 1 {name=l161 lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l162 lab=VSS}
 T {resets the latch while ON is low} 2110 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MLP1_LX L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MLP1_LX L=0.25 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -383,7 +383,7 @@ C {lab_pin.sym} 1980 200 0 0 {name=l163 lab=lx_rst}
 C {lab_pin.sym} 2020 170 0 1 {name=l164 lab=BOOT}
 C {lab_pin.sym} 2020 230 0 1 {name=l165 lab=lx_set}
 C {lab_pin.sym} 2020 200 0 1 {name=l166 lab=BOOT}
-T {weak latch load, overridden by the level shift at every corner} 2110 190 0 0 0.2 0.2 {}
+T {L 0.25, so it charges the latch node and its 30 fF of wiring in a few ns} 2110 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MLN1_LX L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -393,7 +393,7 @@ C {lab_pin.sym} 2020 370 0 1 {name=l168 lab=lx_set}
 C {lab_pin.sym} 2020 430 0 1 {name=l169 lab=CS}
 C {lab_pin.sym} 2020 400 0 1 {name=l170 lab=CS}
 T {strong, holds the low node at CS against the level-shift current} 2110 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MLP2_LX L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MLP2_LX L=0.25 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -453,7 +453,7 @@ C {lab_pin.sym} 2000 1850 0 1 {name=l196 lab=CS}
 C {lab_pin.sym} 1980 1820 0 0 {name=l197 lab=CS}
 T {4 MOhm: holds the gate at CS without VDD, 0.45 uA from BOOT while on} 2110 1810 0 0 0.2 0.2 {}
 T {GINN driver: level shift, latch in the BOOT/CS domain, two inverters} 3000 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -200 0 0 {name=MS_INN L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -200 0 0 {name=MS_INN L=0.5 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -462,7 +462,7 @@ C {lab_pin.sym} 3020 -230 0 1 {name=l199 lab=inn_set}
 C {lab_pin.sym} 3020 -170 0 1 {name=l200 lab=VSS}
 C {lab_pin.sym} 3020 -200 0 1 {name=l201 lab=VSS}
 T {as MS_LX} 3110 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 0 0 0 {name=MR_INN L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 0 0 0 {name=MR_INN L=0.5 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -471,7 +471,7 @@ C {lab_pin.sym} 3020 -30 0 1 {name=l203 lab=inn_rst}
 C {lab_pin.sym} 3020 30 0 1 {name=l204 lab=VSS}
 C {lab_pin.sym} 3020 0 0 1 {name=l205 lab=VSS}
 T {as MR_LX} 3110 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=MLP1_INN L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=MLP1_INN L=0.25 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -489,7 +489,7 @@ C {lab_pin.sym} 3020 370 0 1 {name=l211 lab=inn_set}
 C {lab_pin.sym} 3020 430 0 1 {name=l212 lab=CS}
 C {lab_pin.sym} 3020 400 0 1 {name=l213 lab=CS}
 T {as MLN1_LX} 3110 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 600 0 0 {name=MLP2_INN L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3000 600 0 0 {name=MLP2_INN L=0.25 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -549,24 +549,24 @@ C {lab_pin.sym} 3000 1850 0 1 {name=l239 lab=CS}
 C {lab_pin.sym} 2980 1820 0 0 {name=l240 lab=CS}
 T {as RH_LX} 3110 1810 0 0 0.2 0.2 {}
 T {LX clamps and snubber} 0 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=MCLH L=0.15 W=400 nf=40 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MCLH L=0.25 W=728 nf=28 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 2200 0 0 {name=l241 lab=LX}
 C {lab_pin.sym} 20 2170 0 1 {name=l242 lab=LX}
 C {lab_pin.sym} 20 2230 0 1 {name=l243 lab=VSTORE}
 C {lab_pin.sym} 20 2200 0 1 {name=l244 lab=LX}
-T {clamp to VSTORE, 26 mA within 0.8 V. Diode connected, in its own isolated p-well on LX} 110 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=MCLL L=0.18 W=300 nf=30 mult=1
+T {clamp to VSTORE, 26 mA within 0.8 V at ss, -40 C. Diode connected, in its own p-well on LX inside a deep n-well on VSTORE, as the bridge's high clamps. Standard threshold and L 0.25 for leakage under 50 nA at ff, 85 C} 110 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MCLL L=0.15 W=416 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 2600 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 20 2570 0 1 {name=l248 lab=LX}
 C {lab_pin.sym} 20 2630 0 1 {name=l249 lab=VSS}
 C {lab_pin.sym} 20 2600 0 1 {name=l250 lab=VSS}
-T {clamp to VSS, 26 mA within 0.8 V with its drain junction. L 0.18 for leakage} 110 2590 0 0 0.2 0.2 {}
+T {clamp to VSS, 26 mA within 0.8 V with its drain junction, as the bridge's low clamps. An lvt device here leaked 72 nA at ff, 85 C with LX at 1.4 V} 110 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 2820 0 0 {name=RSN L=8.8 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2790 0 1 {name=l251 lab=LX}
 C {lab_pin.sym} 0 2850 0 1 {name=l252 lab=snub}
