@@ -6,8 +6,9 @@ vsup vdd_src 0 pwl(0 0 1u {vdd})
 rdd vdd_src vdd 10
 cdd vdd 0 1n
 vidd vdd vdd_pin 0
-vst vstore_src 0 pwl(0 0 1u {vstore})
+vst vstore_src 0 pwl(0 0 1u {vstore} 235u {vstore} 235.02u 1.4)
 rst vstore_src vstore 0.5
+vist vstore vstore_pin 0
 
 * sequencer cells driving ON_LX and ON_INN, 5 ns edges through 1 kOhm
 * each case: ON high at T, terminals and current stepped at T+0.3u for 1.6 us,
@@ -35,8 +36,9 @@ xbuf_lx on_lx_a 0 0 vdd vdd on_lx sky130_fd_sc_hd__buf_2
 xbuf_inn on_inn_a 0 0 vdd vdd on_inn sky130_fd_sc_hd__buf_2
 
 * terminals: 0.1, 0.6 and 1.3 V, each with 25 mA from LX to INN and back,
-* then the split run at 0.6 V and the two leakage steps. INN is held through
-* 1 Ohm, LX is fed the current and kept near the same level through 10 kOhm
+* then the split run at 0.6 V, the two off leakage steps and the clamp leakage
+* step (VSTORE at 1.4 V, both terminals at 0 V). INN is held through 1 Ohm,
+* LX is fed the current and kept near the same level through 10 kOhm
 vinn_src inn_src 0 pwl(0 0
 + 20.3u 0 20.32u 0.1 22.3u 0.1 22.32u 0
 + 45.3u 0 45.32u 0.1 47.3u 0.1 47.32u 0
@@ -45,7 +47,7 @@ vinn_src inn_src 0 pwl(0 0
 + 120.3u 0 120.32u 1.3 122.3u 1.3 122.32u 0
 + 145.3u 0 145.32u 1.3 147.3u 1.3 147.32u 0
 + 170.3u 0 170.32u 0.6 173.3u 0.6 173.32u 0
-+ 215u 0 215.02u 1.2)
++ 215u 0 215.02u 1.2 235u 1.2 235.02u 0)
 vinn inn_src inn_m 0
 rinn inn_m inn 1
 vlx_src lx_src 0 pwl(0 0
@@ -68,15 +70,15 @@ ilx 0 lx pwl(0 0
 + 145.3u 0 145.32u -25m 146.92u -25m 146.94u 0
 + 170.3u 0 170.32u 5m 171.5u 5m 171.52u 0)
 
-xdut lx inn on_lx on_inn vdd_pin vstore 0 cs boot flip_switch
-xwells boot cs vstore 0 lx inn flip_switch_wells
+xdut lx inn on_lx on_inn vdd_pin vstore_pin 0 cs boot flip_switch
+xwells boot cs vstore_pin 0 lx inn flip_switch_wells
 
 .save v(vdd) v(lx) v(inn) v(on_lx) v(on_inn) v(cs) v(boot) v(xdut.glx) v(xdut.ginn)
-+ i(vinn) i(vidd) i(vlxm)
++ i(vinn) i(vidd) i(vlxm) i(vist)
 
 .control
 set num_threads=1
-tran 1n 235u 0 5n
+tran 1n 255u 0 5n
 
 let vgs_lx = v(xdut.glx) - v(cs)
 let vgs_inn = v(xdut.ginn) - v(cs)
@@ -127,8 +129,8 @@ while case < 6
   end
   let case = case + 1
 end
-echo "boot_sag_pct = $&sag_max"
-echo "t_on_ns = $&ton_max"
+echo "sag_pct = $&sag_max"
+echo "gate_on_ns = $&ton_max"
 echo "t_off_ns = $&toff_max"
 
 * split run: ON_INN falls at 171 us with 5 mA in MINN's body diode, ON_LX at 173 us
@@ -154,5 +156,13 @@ let leak_a = 1e9 * abs(leak_lx)
 let leak_b = 1e9 * abs(leak_inn)
 echo "off_leak_na = $&leak_a"
 echo "off_leak_na = $&leak_b"
+
+* clamp leakage, LX at 0 V and VSTORE at 1.4 V since 235 us
+meas tran clamp_vstore avg i(vist) from=245u to=255u
+meas tran clamp_lx avg i(vlxm) from=245u to=255u
+let clamp_a = 1e9 * abs(clamp_vstore)
+let clamp_b = 1e9 * abs(clamp_lx)
+echo "clamp_leak_vstore_na = $&clamp_a"
+echo "clamp_leak_lx_na = $&clamp_b"
 .endc
 .end
