@@ -566,7 +566,7 @@ C {lab_pin.sym} -20 2600 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 20 2570 0 1 {name=l248 lab=LX}
 C {lab_pin.sym} 20 2630 0 1 {name=l249 lab=VSS}
 C {lab_pin.sym} 20 2600 0 1 {name=l250 lab=VSS}
-T {clamp to VSS, 26 mA within 0.8 V with its drain junction, as the bridge's low clamps. An lvt device here leaked 72 nA at ff, 85 C with LX at 1.4 V} 110 2590 0 0 0.2 0.2 {}
+T {clamp to VSS, 26 mA within 0.8 V with its drain junction, as the bridge's low clamps. The lvt device at L 0.18, W 300 leaked about 33 nA at ff, 85 C with LX at 1.4 V, this one under 1 nA} 110 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 2820 0 0 {name=RSN L=8.8 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2790 0 1 {name=l251 lab=LX}
 C {lab_pin.sym} 0 2850 0 1 {name=l252 lab=snub}
