@@ -83,11 +83,14 @@ tran 1n 255u 0 5n
 let vgs_lx = v(xdut.glx) - v(cs)
 let vgs_inn = v(xdut.ginn) - v(cs)
 let vboot = v(boot) - v(cs)
+let vdg_lx_wave = v(xdut.glx) - v(lx)
+let vdg_inn_wave = v(xdut.ginn) - v(inn)
 meas tran vdd_level find v(vdd) at=19u
 let on_half = vdd_level / 2
 
 * on-resistance at the end of each 1.6 us step, current taken at INN
 let sag_max = 0
+let stress_max = 0
 let ton_max = 0
 let toff_max = 0
 let case = 0
@@ -111,6 +114,16 @@ while case < 6
     let sag_max = sag
   end
   let on_level = 0.9 * boot_before
+
+* each gate against the device's far terminal, which sits I x R below the common source
+* on the device that carries the current out of the pair
+  let t_current = t_case + 0.32u
+  meas tran vdg_lx max vdg_lx_wave from=$&t_current to=$&t_hold_end
+  meas tran vdg_inn max vdg_inn_wave from=$&t_current to=$&t_hold_end
+  let stress = max(vdg_lx, vdg_inn)
+  if stress > stress_max
+    let stress_max = stress
+  end
   let off_level = 0.1 * boot_before
 
   meas tran t_in_rise when v(on_lx)=$&on_half rise=1 from=$&t_before to=$&t_read
@@ -130,6 +143,8 @@ while case < 6
   let case = case + 1
 end
 echo "sag_pct = $&sag_max"
+let gate_headroom = vdd_level - stress_max
+echo "gate_headroom_v = $&gate_headroom"
 echo "gate_on_ns = $&ton_max"
 echo "t_off_ns = $&toff_max"
 
