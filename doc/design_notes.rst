@@ -364,32 +364,16 @@ Drawn comparator slower than its schematic
    before), delay 4.86, 6.44 and 6.02 us, hysteresis 3.61, 2.34 and 3.76 mV, and c stays under
    13 mV while OUT is high.
 
-Extracted flip switch in the whole-block benches (open)
-   With the drawn flip_switch in place of its schematic, single_flip at typical takes about
-   7 minutes instead of 3.5, one at ss_n40C_1v50 more than 14 minutes, and harvest at
-   ff_85C_1v95 about 18 minutes for each millisecond of its 9.25 ms record. CI cannot carry the
-   80 mismatch runs and three harvest runs at that rate yet, so the main configuration still
-   simulates the switch's schematic, and the drawn switch is judged on its own in
-   signoff/flip_path.toml (7.2 to 7.7 Ohm at ss_n40C_1v50). On the extracted netlist the
-   bootstrap sags 8.0 % at the flip's start (4.3 % on the schematic, 5 % budgeted). The deep
-   n-well is drawn at 17,686 um2 and extracts 2.2 pF to VSS, while the well cell's model of
-   it (DDN) still stands for 6,400 um2, so part of that capacitance is counted twice. The
-   gates turn on in 47 ns (10 ns on the schematic) and off in 10.4 ns (2.5 ns), because the
-   level shifters' latch nodes carry 22 to 31 fF of wiring against their weak pull-ups.
-   At typical the extracted switch gives one flip per polarity with ratios of 0.652, against
-   0.627 on the schematic, as its resistance is lower.
-   A redraw with fewer, wider fingers (12 of 20 um a switch device), 8,000 um2 of bootstrap
-   gate with 12 MIM units, hold resistors moved out of the deep n-well and shorter latch
-   devices in the level shifters was tried on its own. It met the drawn cell's budgets
-   (extracted sag 4.63 to 4.92 %, gates on in 5.0 to 15.3 ns and off in 1.9 to 4.5 ns, ron
-   7.09 to 7.86 Ohm, flip_path ending SIGNOFF PASS) and cut the extracted devices from 241 to
-   182. single_flip at ss_n40C_1v50 (CODE 8, polarity 1, VSTORE 1.4 V) still took 980 s
-   against 288 s on the schematic, with about three times the Newton iterations a step and
-   steps down to 0.1 ps between 230 and 260 us, after the flip. At typical the two decks take
-   the same steps, and the extra time is in loading the matrix of the per-finger devices.
-   The node that slows the iterations after the flip was not found, and with the well diode
-   area it took from the drawing the schematic would also lose well capacitance, so the
-   redraw was not taken into the product. The entry stays open.
+Extracted flip switch in the whole-block benches
+   With the first drawn flip_switch in place of its schematic, single_flip at typical took
+   about 7 minutes instead of 3.5, so the main configuration kept the switch's schematic. On
+   that drawing the bootstrap sagged 8.0 % at the flip's start (5 % budgeted), because the deep
+   n-well on BOOT put 2.2 pF on it, and the gates turned on in 47 ns, because the level
+   shifters' latch nodes carried 22 to 31 fF against L 2 um pull-ups. The redraw of the next
+   entry cut the extracted devices from 241 to 163, and single_flip at CODE 8 on it took 266 s
+   at tt_25C_1v80 and 270 s at ss_n40C_1v50, against 228 s and 252 s on the switch's schematic
+   (``signoff sim`` runs of 2026-12-24 on a shared machine, wall time). The main configuration
+   now simulates the drawn switch.
 
 Switch gates unknown from power-up until the first hold-off
    The reset test in Icarus runs the synthesised sequencer with the kit's cell models from
@@ -465,3 +449,48 @@ Vertical NPN under the switch drains
    from it while the early device's body diode carries the rest of the ring. At ff_85C_1v95 the
    operating point failed (gmin and source stepping both failed), the transient started with
    VSTORE at 0.86 V, and no flip came in 500 us.
+
+Switch redrawn with its deep n-well on CS
+   The switch's deep n-well is tied to CS, so the vertical NPN under each drain has its
+   collector on its base. The floating drivers' and level shifters' pfets moved into an
+   n-well on BOOT outside the deep n-well, and the charger's thick-oxide pfets into a second
+   n-well 2.4 um from it, because Magic's thick-oxide marker takes in a whole n-well and
+   extracted the thin pfets as pfet_g5v0d10v5 while they shared one. With the well
+   capacitance off BOOT the sag fell from 9.3 to 10.4 % to 2.8 to 3.4 % on the extracted cell.
+   The other changes, each checked with switch_ron on the extracted cell:
+
+   * The switch devices are W 270 um in 10 fingers of 27 um (24 of 10 um before), the longest
+     finger that taps at both ends keep within the latch-up rules (LU.2 and LU.2.1 failed in
+     57 and 11 places with 34 to 66 um fingers tapped at one end). The bootstrap MOS capacitor
+     is L 20, W 390 with 9 MIM units over it.
+   * The level shifters' latch pull-ups are L 0.25 um (L 2 before). The set and reset devices
+     then could not flip the latch, which held the set node at 1.17 V (tt) and 1.35 V (ff), so
+     they are W 1.5, L 0.5 now. While an ON input is high they draw about 0.12 to 0.15 mA from
+     CS each through the latch's pull-down (17 uA before), a load of about 2.5 kOhm on the ring.
+     Regions placed past the hold resistors gave 250 um latch tracks and 54 ns turn-on, so the
+     floating rows sit next to the VDD rows.
+   * The LX clamps are standard-threshold: MCLH nfet_01v8 L 0.25, W 728, diode-connected in a
+     p-well on LX inside a deep n-well on VSTORE (lvt L 0.15, W 400 before, which leaked 517 nA
+     at ff_85C_1v95 with LX at 0 V and VSTORE at 1.4 V), and MCLL nfet_01v8 L 0.15, W 416 (lvt
+     before, 33 nA with LX at 1.4 V). tb/lx_clamps.spice, run by hand through tb/lx_clamps.toml,
+     gives LX at VSTORE + 0.748 V and VSS - 0.769 V with 26 mA at ss_n40C_1v50.
+   * flip_switch_wells keeps only the deep n-well's junction to the substrate, now from CS to
+     VSS, at 400 um2 of the 25,400 um2 drawn, since Magic extracts the well's capacitance but
+     no junction. The npn_05v5 units left it: with the collector on the base only the drain's
+     junction is left, which each switch device's ad and pd already hold.
+
+   switch_ron on the extracted cell (``signoff sim`` of 2026-12-24):
+
+   ==========================  ==============  ==============  ==============
+   Figure                      tt_25C_1v80     ss_n40C_1v50    ff_85C_1v95
+   ==========================  ==============  ==============  ==============
+   ron_ohm                     6.34 to 6.41    6.28 to 6.32    6.83 to 6.92
+   sag_pct (at most 5)         2.93            2.76            3.36
+   gate_on_ns (at most 15)     4.9             10.4            4.2
+   clamp leakage, nA           0.089           0.039           3.13
+   ==========================  ==============  ==============  ==============
+
+   Magic's extraction is of capacitance only, so these resistances leave out contacts and
+   source and drain diffusion, which the schematic's nrd and nrs carry (7.24 to 7.28 Ohm at
+   ss_n40C_1v50 on the schematic). An estimate by hand of the drawn contacts and diffusion adds
+   about 0.6 Ohm to the pair.
