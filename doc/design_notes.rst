@@ -222,13 +222,37 @@ Clamps too weak, and leaky, after a long width
    bench gives 25.27 uW with lags of 25.1 to 30.9 us.
 
 Switch device above VDD while it conducts (open)
-   At CODE 0 and 8 the largest voltage across a switch device exceeds VDD by 0.023 to 0.066 V
-   at ss_n40C_1v50 and ff_85C_1v95, most at VSTORE 1.4 V and slow. Each gate is held at VDD above the common
-   source, and the device whose outer terminal carries the current out of the pair has that
-   terminal I x R below the common source, so its gate-to-drain voltage is VDD plus its share
-   of the switch drop at the ring's peak current. A width of the switch does not remove it,
-   and a lower gate drive costs switch resistance in a cell that is being drawn, so nothing was
-   changed. The switch_stress row fails and stands in the pending list.
+   At CODE 0 and 8 the largest voltage across a switch device exceeded VDD by 0.023 to 0.066 V
+   at ss_n40C_1v50 and ff_85C_1v95 on the first drawn switch, most at VSTORE 1.4 V and slow.
+   Each gate is held at the bootstrap's voltage above the common source, and the device whose
+   outer terminal carries the current out of the pair has that terminal I x R below the common
+   source, so its gate-to-drain voltage is the bootstrap's voltage plus its share of the switch
+   drop at the ring's peak current. switch_ron prints the same stress with 25 mA through the pair
+   as gate_headroom_v (VDD less the largest gate-to-terminal voltage), which reads about 0.02 V
+   lower than single_flip at CODE 8. Three attempts:
+
+   1. The redraw with the deep n-well on CS (next entries) lowered the switch to 6.3 Ohm
+      extracted. single_flip at CODE 8 gave a headroom of -0.029 V at ss_n40C_1v50 (-0.035 V
+      before) and -0.023 V at tt_25C_1v80. switch_ron gives -0.049, -0.045 and -0.045 V at
+      ss_n40C_1v50, tt_25C_1v80 and ff_85C_1v95.
+   2. The bootstrap charged from 0.95 VDD, through a res_high_po divider of 2.08 MOhm, with a
+      power-up bypass (an RC of 4 MOhm and 4.9 pF and three inverters) that shorts four fifths of
+      each leg for the first 12 to 17 us, so the bootstrap is charged before a flip can come,
+      and the switch widened to 11 fingers to keep its resistance. On the extracted cell
+      switch_ron gave +0.034, +0.055 and +0.062 V at ss, tt and ff, 6.00 to 6.49 Ohm, sag 2.9 to
+      3.5 % and gate turn-on 12.8 ns at ss, and flip_path passed. The divider draws 0.87 uA at
+      tt_25C_1v80, which is 1.6 uW, a sixteenth of the power the block delivers, and the cell's
+      outline doubled, so this was not taken.
+   3. The same divider at 10 MOhm with a 40 pF reservoir and no bypass, as a schematic trial
+      with ideal resistors and switch_ron's cases moved 300 us later: +0.011, +0.030 and
+      +0.035 V, 7.73 to 7.95 Ohm at ss (7.24 to 7.28 on the schematic before) and 0.18 uA at tt.
+      The bootstrap then needs over 0.3 ms from power-up to charge, and the divider about 10 mm
+      of 0.35 um poly, so this was not taken either.
+
+   The excess is at most about 3 % of VDD, for the 1.6 us of each flip. Only at ff_85C_1v95 does
+   VDD reach the 1.8 V devices' operating limit of 1.95 V, and below that the devices see less
+   than their limit. The switch_stress row stays in the pending list with its best figure, and
+   runs at both ss_n40C_1v50 and ff_85C_1v95.
 
 LX below -0.3 V at CODE 0
    With CODE 0 and polarity -1 the sequencer opens ON_LX near the ring's peak current, and the
