@@ -40,20 +40,17 @@ Rosc osc osc_in 1k
 * state on a few fF, and when ngspice takes one long step across a logic event it rejects
 * the step and retries from the rejected solution, so the sequencer's latches and flops
 * start the shorter step in their later state, set before their input moved. The pilot
-* keeps the step near 0.15 ns while the clock is requested, while DET_P or DET_N is anywhere
+* keeps the step near 50 ps while the clock is requested, while DET_P or DET_N is anywhere
 * between the rails, and while HOLD is inside its switching band, and near 1 ns while HOLD
 * sags towards its snap, while the hold-off runs, or while either comparator's gain node is
 * between its rails, so that no step crosses a decision. Its amplitude follows those nodes
 * through 20 mV ramps, because a pilot switched on at once is itself a step that ngspice
 * rejects, and the retry set the second gate's flop with no clock running. The decks keep
 * their largest step at 200 ns, so that a creeping gain node enters the window before a
-* step can carry it through the decision. The pilot's tones (0.649 GHz and 9.1 MHz) are
+* step can carry it through the decision. The pilot's tones (0.973 GHz and 9.1 MHz) are
 * not whole multiples of 1/200 ns: at 10 MHz a 200 ns step saw the pilot at the same phase,
 * so the step stayed at 200 ns beside a creeping gain node, and a latch set in the retry of
-* the next step. The fast tone sets most of the run time. It was 0.973 GHz before, and
-* 0.649 GHz gives the same flips in about three quarters of the Newton iterations. Going
-* lower is not safe: at 0.486 GHz single_flip at ff_85C_1v95 (polarity -1) held the switch
-* for 7.6 us instead of 1.6 us, and at 0.241 GHz the slow corner never flipped.
+* the next step.
 .param lo=0.02 hi={vdd - 0.02} band_lo={0.2*vdd} band_hi={0.8*vdd} edge=0.02
 .func rise(x) {min(1, max(0, x/edge))}
 .func inside(x, a, b) {rise(x - a)*rise(b - x)}
@@ -61,7 +58,7 @@ Bfast fast 0 v = max(max(rise(v(clk_req) - {lo}), inside(v(xdut.hold), {band_lo}
 + max(inside(v(xdut.det_p), {lo}, {hi}), inside(v(xdut.det_n), {lo}, {hi})))
 Bslow slow 0 v = max(max(inside(v(xdut.hold), {lo}, {hi}), rise(v(xdut.hold) - {lo})*rise({vdd/2} - v(xdut.hold_clr))),
 + max(inside(v(xdut.xdetp.c), {lo}, {hi}), inside(v(xdut.xdetn.c), {lo}, {hi})))
-Bpilot pilot 0 v = v(fast)*sin(4.0759e9*time) + (1 - v(fast))*v(slow)*sin(5.7177e7*time)
+Bpilot pilot 0 v = v(fast)*sin(6.1136e9*time) + (1 - v(fast))*v(slow)*sin(5.7177e7*time)
 Cpilot pilot 0 1p
 xgate osc_in clk_req 0 0 vdd vdd clk sky130_fd_sc_hd__dlclkp_1
 
