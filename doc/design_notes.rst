@@ -518,3 +518,35 @@ Switch redrawn with its deep n-well on CS
    source and drain diffusion, which the schematic's nrd and nrs carry (7.24 to 7.28 Ohm at
    ss_n40C_1v50 on the schematic). An estimate by hand of the drawn contacts and diffusion adds
    about 0.6 Ohm to the pair.
+
+Slower pilot tone loses clock edges (tried, not kept)
+   The fast tone of the whole-block benches' time-step pilot sets most of their run time: in
+   single_flip at ss_n40C_1v50 and CODE 8, 57 % of about 97,500 Newton iterations fall in the
+   1.6 us width. These changes to the bench alone were tried, each against the bench of that
+   time at CODE 0, 8 and 15 (ss_n40C_1v50), CODE 8 at tt_25C_1v80 and ff_85C_1v95, and six
+   mismatch draws:
+
+   * A fast tone only from 5 ns before to 15 ns after each oscillator edge, with a weak tone
+     between. Steps grew to 21 ns between the windows, one crossed a clock edge and the width
+     ended after 1500.8 ns instead of 1601 ns.
+   * Windows on the oscillator, on CLK between 0.4 and 0.9 VDD and for 9 ns after each buffered
+     clock edge. Only 6 % fewer iterations, since at ss_n40C_1v50 the clock at the pad ramps at
+     about 25 mV/ns and the windows stay open about 65 % of the time. With the CLK band from
+     0.5 VDD the buffer switched below the band at tt_25C_1v80, and the width ran 2802.5 ns.
+   * The fast tone at 0.3 of its amplitude: no change, because ngspice's truncation tolerance
+     scales with the pilot capacitor's own charge, so only the tone's frequency sets the step.
+   * A second pilot node in quadrature: slower.
+   * The fast tone at 0.486 GHz: at ff_85C_1v95, polarity -1, the switch stayed closed for
+     7.63 us.
+   * The fast tone at 0.649 GHz: the same flips, widths (to 0.1 ns) and ratios (to 0.0008) in
+     every case compared, including a harvest at tt_25C_1v80 (25.640 uW either way), with 18 to
+     23 % fewer iterations. Those comparisons were made before the switch was redrawn. With the
+     redrawn switch, single_flip at ff_85C_1v95, CODE 8, polarity 1 then held the switch for
+     8.1 us (ratio 0.134), while the 0.973 GHz tone gave 1.6 us and a ratio of 0.665 on the same
+     netlist. The tone stays at 0.973 GHz.
+
+   Two runs on the netlist with the npn_05v5 units on BOOT (ff_85C_1v95 at CODE 8, polarity 1,
+   and one mismatch draw at ss_n40C_1v50) started from an operating point with VSTORE pulled to
+   1.04 to 1.08 V and 0.25 to 0.32 A from the storage source, and did not flip, as the CODE 0 run
+   of the entry on the vertical NPN did. The redrawn switch has no such units, and the same case
+   at ff_85C_1v95 flips once on it.
