@@ -8,6 +8,10 @@ and the run or test that covers it. Runs named ``harvest``, ``single_flip``, ``s
 ``signoff/biasflip.toml``. A row marked *not yet run* names the run that will cover it once the
 part it needs is built.
 
+The rows off_tune_*, short_width_*, reset_* and switch_stress_low_storage named below are in
+``tb/off_tune.toml``, which ``make off-tune`` runs at ss_n40C_1v50 and ff_85C_1v95 outside CI
+and records in doc/records/off_tune.txt.
+
 First round
 -----------
 
@@ -139,9 +143,8 @@ Second round: widths far from the half period
      - The opened device blocks VSTORE + 1.6 V after a kick
      - Serious
      - Opening order of item 12. The datasheet limits CODE to the half period
-     - ``single_flip`` vds and vdg maxima, row switch_stress (pending: 33 to 65 mV above VDD
-       at CODE 0 and 8 at ss_n40C_1v50 while the device conducts, schematic, CI run named in
-       the README; design notes)
+     - ``single_flip`` vds and vdg maxima, row switch_stress at ss_n40C_1v50 and ff_85C_1v95
+       (pending, item 29)
    * - 17
      - CLK_REQ held 6.4 us after the switch opens
      - Serious
@@ -161,7 +164,7 @@ Second round: widths far from the half period
      - A small bootstrap leaves DET_P flips short of drive
      - Serious
      - Bootstrap of at least 20 times both gates' charge, refreshed for both polarities
-     - ``switch_ron`` from its own bootstrap (boot_sag_pct), ``harvest`` ratios of both
+     - ``switch_ron`` from its own bootstrap (sag_pct, a row of ``signoff/flip_path.toml``), ``harvest`` ratios of both
        polarities
    * - 21
      - Reset at the ring's peak opens both devices against the current
