@@ -393,13 +393,18 @@ stage's output. Each metal2 track of that node has an empty track beside it.
 
 .. figure:: flip_switch_layout.png
 
-   Flip switch, 264.8 x 180.5 um, from build/layout/flip_switch.gds (``make layout-png``)
+   Flip switch, 341.2 x 181.2 um, from build/layout/flip_switch.gds (``make layout-png``)
 
-The two lvt switch devices are interleaved in one row of 48 fingers inside a deep n-well
-that also holds the bootstrap capacitor and the floating drivers. LX and INN reach the
-fingers through interleaved metal3 and metal4 from wide buses on opposite sides, about
-0.15 Ohm of wiring from LX to INN plus 0.53 Ohm in the diffusion contacts, estimated from the
-sheet resistances. Magic extracts 6.96 pF of wiring capacitance.
+The two lvt switch devices (W 270 um, L 0.18 um each) are interleaved in one row of 20 fingers
+of 27 um, tapped at both ends, in an isolated p-well on the common source. The deep n-well
+under it is tied to the common source too, so the vertical NPN under each drain has its
+collector on its base, and it also holds the bootstrap's MOS capacitor (with MIM above it) and
+the floating drivers' nfets. The floating pfets sit in their own n-well on BOOT outside the
+deep n-well. LX and INN reach the fingers through interleaved metal3 and metal4 from wide
+buses on opposite sides, about 0.14 Ohm of wiring from LX to INN, estimated from the sheet
+resistances. The LX clamps are standard-threshold nfets: MCLL (W 416, L 0.15) to VSS, and MCLH
+(W 728, L 0.25) diode-connected in a p-well on LX inside a deep n-well on VSTORE. Magic
+extracts 6.26 pF of wiring capacitance and 163 devices.
 
 Limits of use
 -------------
