@@ -470,9 +470,28 @@ Vertical NPN under the switch drains
    ============================  ==================  =======================  =====================
 
    The bootstrap starts each flip at VDD (1.5 V), so the parasitic takes about 0.13 to 0.15 V
-   from it while the early device's body diode carries the rest of the ring. At ff_85C_1v95 the
-   operating point failed (gmin and source stepping both failed), the transient started with
-   VSTORE at 0.86 V, and no flip came in 500 us.
+   from it while the early device's body diode carries the rest of the ring. At tt_25C_1v80 the
+   same CODE 0 case fell to 1.211 V (from 1.8 V). At ff_85C_1v95 the operating point failed
+   (gmin and source stepping both failed), the transient started with VSTORE at 0.86 V, and no
+   flip came in 500 us.
+
+   The deep n-well is now tied to CS (next entries but one), which puts the collector on the
+   base. The same runs on the drawn, extracted switch (``signoff sim`` of single_flip,
+   2026-12-24):
+
+   ============================  ==================  =======================  =====================
+   Case                          BOOT less CS, min   pins (lowest, over       flips, ratio
+                                                     VSTORE)
+   ============================  ==================  =======================  =====================
+   ss_n40C_1v50, CODE 0          1.409 V             -0.468, +0.004 V         1, -0.062 (50 ns)
+   ss_n40C_1v50, reset, pol. 1   1.395 V             -0.020, +0.085 V         1, 0.082 (50 ns)
+   ss_n40C_1v50, reset, pol. -1  1.395 V             -0.412, +0.008 V         1, 0.083 (50 ns)
+   ============================  ==================  =======================  =====================
+
+   The bootstrap now falls only by the gates' charge. LX reaches -0.468 V at CODE 0 on the
+   drawn switch (-0.232 V on the schematic), since the extracted cell's lower resistance and
+   capacitance let the body diode take the current at a higher peak; the short-width rows of
+   tb/off_tune.toml judge it against -0.3 V (make off-tune, doc/records/off_tune.txt).
 
 Switch redrawn with its deep n-well on CS
    The switch's deep n-well is tied to CS, so the vertical NPN under each drain has its
