@@ -489,9 +489,9 @@ Vertical NPN under the switch drains
    ============================  ==================  =======================  =====================
 
    The bootstrap now falls only by the gates' charge. LX reaches -0.468 V at CODE 0 on the
-   drawn switch (-0.232 V on the schematic), since the extracted cell's lower resistance and
-   capacitance let the body diode take the current at a higher peak; the short-width rows of
-   tb/off_tune.toml judge it against -0.3 V (make off-tune, doc/records/off_tune.txt).
+   drawn switch, against -0.232 V on the first switch's schematic, outside the -0.3 V of the
+   short-width rows of tb/off_tune.toml (make off-tune, doc/records/off_tune.txt). Its cause has
+   not been traced yet, and the row stands in the pending list.
 
 Switch redrawn with its deep n-well on CS
    The switch's deep n-well is tied to CS, so the vertical NPN under each drain has its
