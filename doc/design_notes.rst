@@ -569,3 +569,38 @@ Slower pilot tone loses clock edges (tried, not kept)
    1.04 to 1.08 V and 0.25 to 0.32 A from the storage source, and did not flip, as the CODE 0 run
    of the entry on the vertical NPN did. The redrawn switch has no such units, and the same case
    at ff_85C_1v95 flips once on it.
+
+End of the width and the energy of one flip
+   single_flip prints the inductor's current as the first gate opens (il_open_ma, positive while
+   it still flows the way the ring started) and where one flip's energy goes, from the closing
+   to 1 us after the first opening. On the drawn switch, polarity 1, VSTORE 1.2 V (``make
+   width-end`` of 2026-12-24, doc/records/width_end.txt):
+
+   ============  ===============  ===============  ===============
+   CODE          tt_25C_1v80      ss_n40C_1v50     ff_85C_1v95
+   ============  ===============  ===============  ===============
+   7 (mA)        5.06             5.20             5.00
+   8 (mA)        1.26             1.39             1.28
+   9 (mA)        -2.38            -2.25            -2.30
+   ============  ===============  ===============  ===============
+
+   CODE 8 ends just short of the half period at every corner, and the body diode carries the
+   last 1.3 to 1.4 mA to zero. CODE 9 opens against reversed current. The harvest at
+   tt_25C_1v80 gives 25.86, 25.93 and 25.88 uW at CODE 7, 8 and 9, four flips each, so the
+   stretch figure of 26 uW is still missed by 0.07 uW.
+
+   Energy of the CODE 8 flip, nJ:
+
+   ======================================  ===============  ===============
+   Part                                    tt_25C_1v80      ff_85C_1v95
+   ======================================  ===============  ===============
+   CP before the flip                      8.589            8.596
+   CP once the ring has ended              4.032            3.906
+   inductor's 4.29 Ohm                     1.906            1.882
+   switch, LX clamps and snubber           2.757            2.920
+   given by the storage                    0.473            0.565
+   the rest (bridge, RP, harvester)        0.367            0.454
+   ======================================  ===============  ===============
+
+   Against the first switch at typical (8.59 nJ before, 3.45 nJ after, 3.46 nJ in the switch,
+   1.79 nJ in the inductor) the drawn switch loses 0.7 nJ less.
