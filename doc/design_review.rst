@@ -177,3 +177,54 @@ Second round: widths far from the half period
      - Serious
      - Figure corrected, single_flip prints the common source and bootstrap
      - ``single_flip`` cs and boot extremes
+
+Review of the drawn flip path
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - CODE 0, or RST_N low at the ring's peak: the deep n-well on BOOT makes a vertical NPN
+       under each drain that drains the bootstrap while the body diode conducts
+     - Serious
+     - Deep n-well tied to CS, floating pfets in an n-well on BOOT outside it
+     - ``single_flip`` at ss_n40C_1v50, CODE 0 and with RST_N at the ring's peak, with 60
+       npn_05v5 units a drain before the change (BOOT less CS down to 1.35 to 1.37 V, and no
+       flip at ff_85C_1v95 from a failed operating point) and on the drawn switch after it
+       (1.39 to 1.41 V, one flip), design notes
+   * - 27
+     - The main configuration simulates a switch unlike the drawing: 8.0 % sag, 47 ns turn-on
+     - Serious
+     - The well tie takes the deep n-well off BOOT, shorter latch pull-ups, wells cell down to
+       what Magic does not extract, and the drawn switch in every whole-block run
+     - rows switch_bootstrap_sag and switch_gate_on of ``signoff/flip_path.toml`` at every
+       corner (2.8 to 3.4 %, 4.2 to 10.4 ns extracted), and the layout key of flip_switch in
+       ``signoff/biasflip.toml``
+   * - 28
+     - ff_85C_1v95, LX at 0 V: the lvt high clamp on LX leaks 330 nA from the storage
+     - Minor
+     - Standard-threshold clamps with a longer high clamp
+     - rows lx_clamp_leakage_vstore and lx_clamp_leakage_lx of ``signoff/flip_path.toml``
+       (3.1 nA at ff_85C_1v95), tb/lx_clamps.spice for the drop at 26 mA
+   * - 29
+     - ff_85C_1v95, CODE 8: the conducting device's gate sits above VDD against its outer
+       terminal
+     - Minor
+     - Three attempts (lower switch resistance, and the bootstrap charged from a 0.95 VDD
+       divider at 2.08 and at 10 MOhm); the divider meets it but costs 0.18 to 0.87 uA of
+       supply, so none but the first was taken
+     - row switch_stress at ss_n40C_1v50 and ff_85C_1v95 (pending, -0.045 V), and
+       ``switch_ron`` gate_headroom_v
+   * - 32
+     - The off-tune cases at ff_85C_1v95 and the crossings were not run on the current design
+     - Minor
+     - Both run on the drawn switch and recorded
+     - ``make off-tune`` (doc/records/off_tune.txt, with the CODE 0 pin rows missed at
+       ff_85C_1v95, pending) and ``make crossings`` (doc/records/crossings.txt)
