@@ -409,8 +409,8 @@ extracts 6.26 pF of wiring capacitance and 163 devices.
 Limits of use
 -------------
 
-* While a device of the switch conducts, its gate stands up to 65 mV more than VDD above its
+* While a device of the switch conducts, its gate stands up to 45 mV more than VDD above its
   outer terminal at ss_n40C_1v50 (row switch_stress, pending, design notes).
-* The whole-block figures use the switch's schematic. The drawn switch is judged alone in
-  flip_path (resistance, DRC, LVS), because its extracted netlist slows the whole-block
-  runs several times (pending, design notes).
+* At CODE 0 on the drawn switch the pins reach -0.60 V and VSTORE + 0.62 V at ff_85C_1v95
+  (make off-tune, doc/records/off_tune.txt), outside the -0.3 V and VSTORE + 0.2 V that a short
+  width is meant to keep, though inside the clamped range. The cause is not traced yet.
