@@ -33,7 +33,7 @@ the storage node, at least 22 uW where a plain bridge gives about 13 uW.
 | Block | Source | Contents |
 |---|---|---|
 | bridge | xschem/bridge.sch | cross-coupled bridge (lvt pfets, n-well on VSTORE), MOS clamps on INP and INN |
-| flip_switch | xschem/flip_switch.sch, layout/flip_switch.tcl | two nfet_01v8_lvt in an isolated p-well, bootstrap, floating drivers, LX clamps, snubber. Its well junctions are in xschem/flip_switch_wells.sch |
+| flip_switch | xschem/flip_switch.sch, layout/flip_switch.tcl | two nfet_01v8_lvt in an isolated p-well on a deep n-well, both on the common source, bootstrap, floating drivers, standard-threshold LX clamps, snubber. The deep n-well's junction to the substrate, which Magic does not extract, is in xschem/flip_switch_wells.sch |
 | comparator | xschem/comparator.sch, layout/comparator.tcl | PMOS-input comparator with hysteresis, used twice |
 | reference | xschem/reference.sch | beta multiplier with start-up, three outputs |
 | holdoff | xschem/holdoff.sch | clockless blanking after each flip |
@@ -72,16 +72,14 @@ after it change documents, records and the wording of one pending row only. Limi
 
 Faults: a sequencer width slip (sequencer_widths), the reference's core device entered with
 its finger width (reference_startup), a switch device entered with L 1.8 um for 0.18 um
-(switch_resistance: 24 to 117 Ohm at ss_n40C_1v50 in a switch_ron run of the patched copy,
-against 12, schematic), and a comparator
-dummy on VDD in the drawn layout (LVS in flip_path). CI caught all four (3 of 3 in biasflip,
-1 of 1 in flip_path).
+(switch_resistance: 21 to 99 Ohm at ss_n40C_1v50 in a switch_ron run of the patched copy,
+against 12, schematic), and a comparator dummy on VDD in the drawn layout (LVS in flip_path).
 
-The project's own rows for widths far from the half period run single_flip at
-ss_n40C_1v50: CODE 0 and 15, both polarities, VSTORE 1.0 and 1.4 V, and RST_N taken low at the
-ring's peak. With the bridge's lvt pfets every case flips once, the crossing at VSTORE
-1.0 V comes 38 us after the current's zero instead of about 280 us, and only switch_stress
-is missed (design notes).
+The project's rows for widths far from the half period and for a reset at the ring's peak
+(tb/off_tune.toml) run outside CI in `make off-tune`, at ss_n40C_1v50 and ff_85C_1v95. On the
+drawn switch every case flips once, and the CODE 0 pin rows and the switch's stress are
+missed (signoff/pending, design notes). switch_stress at VSTORE 1.4 V stays a row of CI at
+both corners.
 
 ## Records outside CI
 
@@ -90,13 +88,15 @@ record names its netlists and date.
 
 | Target | Record | What it shows |
 |---|---|---|
-| `make power-up` | power_up.txt | VDD ramped in 10 us with the harvester running and RST_N released 2 us (reference still settling, bias within 1 % only at 19.1 us) and 20 us after the ramp: one flip at each of the three crossings in both runs, lag 19.7 us, ratio 0.628 to 0.629. Made on 2026-12-24 with the sequencer and bench of the CI run above |
-| `make mode-change` | mode_change.txt | EN dropped 0.8 us into the first width (which it ends at once, ratio -0.03) and inside the hold-off 4 us after the width, then raised 50 us later: one flip at each later crossing, ratio 0.628 to 0.629. Made on 2026-12-24 with the sequencer and bench of the CI run above |
+| `make power-up` | power_up.txt | VDD ramped in 10 us with the harvester running and RST_N released 2 us (reference still settling, bias within 1 % only at 19.1 us) and 20 us after the ramp: one flip at each of the three crossings in both runs, lag 19.7 us, ratio 0.628 to 0.629. Made on 2026-12-24 with the switch's earlier schematic, before the redraw, and not run again since |
+| `make mode-change` | mode_change.txt | EN dropped 0.8 us into the first width (which it ends at once, ratio -0.03) and inside the hold-off 4 us after the width, then raised 50 us later: one flip at each later crossing, ratio 0.628 to 0.629. Made on 2026-12-24 with the switch's earlier schematic, before the redraw, and not run again since |
 | `make en-low` | en_low.txt | EN low: no flip, -1.39 uW from the storage into RP. Made with an earlier bridge |
-| `make crossings` | crossings.txt | each block's shortest bench at the crossing corners, and single_flip at VSTORE 1.0 and 1.4 V. Made before the bridge's lvt pfets and the comparator's clamp, when the slow single_flip runs timed out; not run again since |
-| `make model-codes` | model_codes.txt | model bench at CODE 0, 4, 12 and 15, tt_25C_1v80: model against transistor power, 0.23 to 0.39 % apart (transistors 22.50 to 24.88 uW). Made on 2026-12-24 with the sequencer and bench of the CI run above |
-| `make model-curves` | model_curves.txt | model power against VSTORE and CODE with the parameters of model-codes, and the datasheet's two curves, made on 2026-12-24 |
-| `make flip-waveform` | doc/flip_waveform.png | one flip of a transistor run (tt_25C_1v80, CODE 8, VSTORE 1.4 V), made on 2026-12-24 with the sequencer and bench of the CI run above |
+| `make crossings` | crossings.txt | each block's shortest bench at ss_n40C_1v50, ff_85C_1v50 and both passives-against-transistors corners, and single_flip at VSTORE 1.0 and 1.4 V: every row met (switch 6.28 to 8.64 Ohm, ratio 0.623 to 0.678, recovery 1.79 to 2.16 us). Made on 2026-12-24 on the drawn switch |
+| `make model-codes` | model_codes.txt | model bench at CODE 0, 4, 12 and 15, tt_25C_1v80: model against transistor power, 0.23 to 0.39 % apart (transistors 22.50 to 24.88 uW). Made on 2026-12-24 with the switch's earlier schematic, before the redraw, and not run again since |
+| `make model-curves` | model_curves.txt | model power against VSTORE and CODE with the parameters of model-codes, and the datasheet's two curves, made on 2026-12-24 from parameters measured on the switch's earlier schematic |
+| `make flip-waveform` | doc/flip_waveform.png | one flip of a transistor run (tt_25C_1v80, CODE 8, VSTORE 1.4 V), made on 2026-12-24 with the switch's earlier schematic, before the redraw, and not run again since |
+| `make off-tune` | off_tune.txt | tb/off_tune.toml at ss_n40C_1v50 and ff_85C_1v95: one flip in every case; CODE 0 pins -0.595 V and VSTORE + 0.622 V at ff_85C_1v95, against -0.3 V and VSTORE + 0.2 V, missed; switch stress -0.045 to -0.010 V, missed. Made on 2026-12-24 on the drawn switch |
+| `make width-end` | width_end.txt | single_flip at CODE 7, 8 and 9 at the three corners (inductor current at the opening, energy of one flip) and the harvest at CODE 7, 8 and 9 at tt_25C_1v80: 25.86, 25.93 and 25.88 uW. Made on 2026-12-24 on the drawn switch |
 
 ## Running
 
