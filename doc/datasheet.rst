@@ -176,8 +176,11 @@ Electrical characteristics
 VSTORE 1.2 V, CODE 8 and the bench harvester unless stated. Minimum and maximum are over the
 three corners tt_25C_1v80, ss_n40C_1v50 and ff_85C_1v95 (a single value where a row names one
 corner). The source says whether a figure comes from the schematic, the extracted layout or
-the model. In the whole-block benches the comparator is extracted and every other block is its
-schematic. Runs: *harvest* is ``signoff sim signoff/biasflip.toml harvest`` at each corner on
+the model. In the whole-block benches the comparator and the flip switch are extracted and
+every other block is its schematic. The power, ratio, lag and supply rows come from the CI run
+named in the README; the model and comparator rows from earlier runs of 2026-12-23 and 24 on
+the switch's earlier schematic, which those runs do not depend on except the model's loop
+resistance. Runs: *harvest* is ``signoff sim signoff/biasflip.toml harvest`` at each corner on
 2026-12-24, with the sequencer and benches of the CI run named in the README, *model bench* the
 model-codes record (doc/records/model_codes.txt), *flip_path* ``signoff run
 signoff/flip_path.toml`` on 2026-12-23, and the other dated runs are ``signoff sim`` runs of
@@ -195,40 +198,40 @@ that day.
      - Unit
      - Source, run
    * - Power into the storage node
-     - 25.25
-     - 25.65
-     - 25.69
+     - 25.74
+     - 25.93
+     - 26.01
      - at least 22
      - uW
-     - schematic, harvest at each corner
+     - extracted flip path, harvest at each corner in CI
    * - Flip ratio
-     - 0.6160
-     - 0.6283
-     - 0.6290
+     - 0.6651
+     - 0.6776
+     - 0.6801
      - at least 0.55
      -
-     - schematic, harvest at each corner, four crossings each
+     - extracted flip path, harvest at each corner in CI, four crossings each
    * - Flip lag from the current's zero
-     - 11.15
+     - 16.88
      - 19.66
      - 21.04
      - within 100
      - us
-     - schematic, harvest at each corner, four crossings each
+     - extracted flip path, harvest at each corner in CI, four crossings each
    * - Controller supply current, one cycle
      - 0.63
      - 0.84
      - 1.48
      - at most 3 (at typical)
      - uA
-     - schematic, harvest at each corner
+     - extracted flip path, harvest at each corner in CI
    * - Switch resistance, terminals at 0.1 to 1.3 V, ss_n40C_1v50
-     - 7.23
+     - 6.28
      -
-     - 7.71
+     - 6.32
      - at most 12
      - Ohm
-     - extracted, flip_path
+     - extracted, switch_ron in flip_path
    * - Comparator offset sigma, 40 samples
      - 1.04
      -
@@ -264,14 +267,15 @@ that day.
      - VSTORE + 0.72
      - VSS - 0.8 to VSTORE + 0.8
      - V
-     - schematic, single_flip at ss_n40C_1v50, 2026-12-23
+     - switch schematic, single_flip at ss_n40C_1v50, 2026-12-23. On the drawn switch see
+       doc/records/off_tune.txt
    * - Largest switch device voltage over VDD, CODE 0 and 8
-     - 0.033
+     - 0.010
      -
-     - 0.065
+     - 0.045
      - at most 0
      - V
-     - schematic, single_flip at ss_n40C_1v50, 2026-12-23 (pending)
+     - extracted, make off-tune at ss_n40C_1v50 and ff_85C_1v95, 2026-12-24 (pending)
    * - Model power against transistors, CODE 0 to 15
      - 0.23
      - 0.39
