@@ -46,7 +46,9 @@ Pins
      - Function
    * - INP, INN
      - analog
-     - -0.3 V to VSTORE + 0.2 V; with a width longer than the half period, -0.8 V to
+     - -0.3 V to VSTORE + 0.2 V outside a flip. During a flip at CODE 8, down to -0.43 V and
+       up to VSTORE + 0.30 V, and at CODE 0 down to -0.60 V and up to VSTORE + 0.62 V, inside
+       the clamped range (Limits of use). With a width longer than the half period, -0.8 V to
        VSTORE + 0.8 V for under 0.2 us
      - harvester electrodes
    * - LX
@@ -81,8 +83,9 @@ Pins
    * - EN
      - input
      - VDD logic
-     - flips allowed. With EN low the bridge stays latched and the storage feeds the
-       harvester's leakage
+     - flips allowed. With EN low, when EN falls outside a flip and its hold-off, the bridge
+       stays latched and the storage feeds the harvester's leakage. EN taken low within them
+       keeps a switch device on for as long as it is low (Reset and enable)
    * - RST_N
      - input
      - VDD logic
@@ -146,7 +149,7 @@ Every device is a 1.8 V (thin-oxide) device of the kit.
    * - CLK, CODE, EN, RST_N
      - -0.3 V
      - VDD + 0.3 V
-   * - INP, INN, LX, steady
+   * - INP, INN, LX, steady, outside a flip
      - VSS - 0.3 V
      - VSTORE + 0.2 V
    * - INP, INN, LX, clamped after a width longer than the half period, 26 mA for under 0.2 us
@@ -292,9 +295,9 @@ that day.
      - ns
      - routed netlist, flow at ss_n40C_1v44 and ff_n40C_1v95, 5 % derate
 
-A plain diode bridge gives about 13 uW under the same harvester. With EN low no flip is made,
-the bridge stays latched and the storage feeds RP, about -1.4 uW (``make en-low``, an earlier
-bridge, doc/records/en_low.txt).
+A plain diode bridge gives about 13 uW under the same harvester. With EN low, when EN falls
+outside a flip and its hold-off, no flip is made, the bridge stays latched and the storage feeds
+RP, about -1.4 uW (``make en-low``, an earlier bridge, doc/records/en_low.txt).
 
 Curves
 ------
@@ -371,10 +374,13 @@ width reverses the ring's current before the switch opens, and the clamps then t
 flip ratio and power, and a long width also stresses the opened device beyond VDD, so CODE must
 not exceed the half period. The model curve against CODE shows the cost at typical.
 
-**Reset and enable.** RST_N low or EN low ends a width at once but leaves the second device on
-until the hold-off expires, so the ring's current is never interrupted. ON_LX and ON_INN are
-unknown from power-up until the first hold-off after RST_N rises, and known from then on
-(reset test on the gate-level netlist). With RST_N released 2 us
+**Reset and enable.** RST_N low or EN low ends a width at once. The device that was left on
+stays on for as long as RST_N or EN is low and opens one hold-off after both are high again, so
+the ring's current is never interrupted. ON_LX and ON_INN are unknown from power-up until the
+first hold-off after RST_N rises, so either device can be on while RST_N is held low, and they
+are known from then on (reset test on the gate-level netlist). While a device is on and the
+bridge is latched with that device's terminal high, the storage discharges through the bridge
+and the switch. With RST_N released 2 us
 after a 10 us VDD ramp, while the reference is still settling, the block flips once at every
 crossing from the first (``make power-up``, doc/records/power_up.txt).
 
@@ -415,6 +421,11 @@ Limits of use
 
 * While a device of the switch conducts, its gate stands up to 45 mV more than VDD above its
   outer terminal at ss_n40C_1v50 (row switch_stress, pending, design notes).
+* During a flip the pins leave the -0.3 V to VSTORE + 0.2 V that they keep outside it, though
+  they stay inside the clamped range. At CODE 8, the recommended code, LX reaches -0.43 V
+  (VSTORE 1.0 V) and VSTORE + 0.30 V (VSTORE 1.4 V) at ss_n40C_1v50, and INP and INN stay
+  within -0.20 V and VSTORE + 0.09 V (single_flip at CODE 8, both polarities, VSTORE 1.0 and
+  1.4 V, ss_n40C_1v50 and ff_85C_1v95, comparator and switch extracted, 2026-12-25).
 * At CODE 0 on the drawn switch the pins reach -0.60 V and VSTORE + 0.62 V at ff_85C_1v95
   (make off-tune, doc/records/off_tune.txt), outside the -0.3 V and VSTORE + 0.2 V that a short
-  width is meant to keep, though inside the clamped range. The cause is not traced yet.
+  width is meant to keep. The cause is not traced yet.

@@ -199,6 +199,12 @@ Review of the drawn flip path
        npn_05v5 units a drain before the change (BOOT less CS down to 1.35 to 1.37 V, and no
        flip at ff_85C_1v95 from a failed operating point) and on the drawn switch after it
        (1.39 to 1.41 V, one flip), design notes
+   * - 24
+     - EN or RST_N held low keeps the left-on switch device on, and from power-up either
+       device, so the storage can drain
+     - Serious
+     - Not built; the datasheet's Reset and enable states it
+     - None: ``sequencer_bench`` checks only that the device is kept
    * - 27
      - The main configuration simulates a switch unlike the drawing: 8.0 % sag, 47 ns turn-on
      - Serious
