@@ -47,9 +47,9 @@ Pins
    * - INP, INN
      - analog
      - -0.3 V to VSTORE + 0.2 V outside a flip. During a flip at CODE 8, down to -0.43 V and
-       up to VSTORE + 0.30 V, and at CODE 0 down to -0.60 V and up to VSTORE + 0.62 V, inside
-       the clamped range (Limits of use). With a width longer than the half period, -0.8 V to
-       VSTORE + 0.8 V for under 0.2 us
+       up to VSTORE + 0.30 V, and at CODE 0 down to -0.47 V, inside the clamped range (Limits
+       of use). With a width longer than the half period, -0.8 V to VSTORE + 0.8 V for under
+       0.2 us
      - harvester electrodes
    * - LX
      - analog
@@ -267,18 +267,17 @@ that day.
    * - Pins at CODE 0 and 15, VSTORE 1.0 and 1.4 V
      - -0.73
      -
-     - VSTORE + 0.72
+     - VSTORE + 0.71
      - VSS - 0.8 to VSTORE + 0.8
      - V
-     - switch schematic, single_flip at ss_n40C_1v50, 2026-12-23. On the drawn switch see
-       doc/records/off_tune.txt
+     - extracted, make off-tune at ss_n40C_1v50 and ff_85C_1v95, 2026-12-25
    * - Largest switch device voltage over VDD, CODE 0 and 8
-     - 0.010
+     - 0.018
      -
-     - 0.045
+     - 0.061
      - at most 0
      - V
-     - extracted, make off-tune at ss_n40C_1v50 and ff_85C_1v95, 2026-12-24 (pending)
+     - extracted, make off-tune at ss_n40C_1v50 and ff_85C_1v95, 2026-12-25 (pending)
    * - Model power against transistors, CODE 0 to 15
      - 0.23
      - 0.39
@@ -380,9 +379,9 @@ the ring's current is never interrupted. ON_LX and ON_INN are unknown from power
 first hold-off after RST_N rises, so either device can be on while RST_N is held low, and they
 are known from then on (reset test on the gate-level netlist). While a device is on and the
 bridge is latched with that device's terminal high, the storage discharges through the bridge
-and the switch. With RST_N released 2 us
-after a 10 us VDD ramp, while the reference is still settling, the block flips once at every
-crossing from the first (``make power-up``, doc/records/power_up.txt).
+and the switch. With RST_N released 2 us after a 10 us VDD ramp, while the reference is still
+settling, the block flips once at every crossing from the first (``make power-up``,
+doc/records/power_up.txt).
 
 Layout
 ------
@@ -419,13 +418,14 @@ extracts 6.26 pF of wiring capacitance and 163 devices.
 Limits of use
 -------------
 
-* While a device of the switch conducts, its gate stands up to 45 mV more than VDD above its
+* While a device of the switch conducts, its gate stands up to 61 mV more than VDD above its
   outer terminal at ss_n40C_1v50 (row switch_stress, pending, design notes).
 * During a flip the pins leave the -0.3 V to VSTORE + 0.2 V that they keep outside it, though
   they stay inside the clamped range. At CODE 8, the recommended code, LX reaches -0.43 V
-  (VSTORE 1.0 V) and VSTORE + 0.30 V (VSTORE 1.4 V) at ss_n40C_1v50, and INP and INN stay
-  within -0.20 V and VSTORE + 0.09 V (single_flip at CODE 8, both polarities, VSTORE 1.0 and
-  1.4 V, ss_n40C_1v50 and ff_85C_1v95, comparator and switch extracted, 2026-12-25).
-* At CODE 0 on the drawn switch the pins reach -0.60 V and VSTORE + 0.62 V at ff_85C_1v95
-  (make off-tune, doc/records/off_tune.txt), outside the -0.3 V and VSTORE + 0.2 V that a short
-  width is meant to keep. The cause is not traced yet.
+  (VSTORE 1.0 V) and VSTORE + 0.30 V (VSTORE 1.4 V) at ss_n40C_1v50 (make off-tune of
+  2026-12-25, doc/records/off_tune.txt). INP and INN stay within -0.20 V and VSTORE + 0.09 V
+  at both corners (single_flip at CODE 8, both polarities, VSTORE 1.0 and 1.4 V, ss_n40C_1v50 and
+  ff_85C_1v95, comparator and switch extracted, 2026-12-25).
+* At CODE 0 on the drawn switch LX reaches -0.47 V at ss_n40C_1v50 and VSTORE 1.0 V (same
+  record), below the -0.3 V that a short width is meant to keep, and the pins stay within
+  VSTORE + 0.12 V. The cause is not traced yet.

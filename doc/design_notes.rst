@@ -249,7 +249,8 @@ Switch device above VDD while it conducts (open)
       The bootstrap then needs over 0.3 ms from power-up to charge, and the divider about 10 mm
       of 0.35 um poly, so this was not taken either.
 
-   The excess is at most about 3 % of VDD, for the 1.6 us of each flip. Only at ff_85C_1v95 does
+   The excess is at most about 4 % of VDD (61 mV at ss_n40C_1v50 in the off-tune record of
+   2026-12-25), for the 1.6 us of each flip. Only at ff_85C_1v95 does
    VDD reach the 1.8 V devices' operating limit of 1.95 V, and below that the devices see less
    than their limit. The switch_stress row stays in the pending list with its best figure, and
    runs at both ss_n40C_1v50 and ff_85C_1v95.
@@ -604,3 +605,18 @@ End of the width and the energy of one flip
 
    Against the first switch at typical (8.59 nJ before, 3.45 nJ after, 3.46 nJ in the switch,
    1.79 nJ in the inductor) the drawn switch loses 0.7 nJ less.
+
+Off-tune record run again on 2026-12-25
+   ``make off-tune`` on the current sources, whose circuits, benches and rows are those of the
+   record of 2026-12-24, gives other figures at CODE 0 and for the switch's stress. LX at
+   CODE 0 and VSTORE 1.0 V reaches -0.471 V at ss_n40C_1v50 and -0.315 V at ff_85C_1v95, where
+   the earlier record gave -0.468 V and -0.494 V. Its worst case, -0.595 V at ff_85C_1v95 and
+   VSTORE 1.4 V, is now -0.146 V. The highest pin at CODE 0 is VSTORE + 0.118 V at ff_85C_1v95,
+   where it gave VSTORE + 0.622 V, so short_width_pin_high is now met.
+   In the same CODE 0 case at ff_85C_1v95 (polarity -1, VSTORE 1.4 V) CP ends at 0.49 V with
+   8.3 nJ lost in the switch, against 0.15 V and 9.9 nJ before. The switch's stress is
+   -0.061 V at worst (ss_n40C_1v50, CODE 0, VSTORE 1.4 V) against -0.045 V, and the CI run of
+   7caa595 prints the same -0.061 V. The cause of the difference between the two records is
+   not traced. Standalone single_flip runs of the same day (CODE 8 at ss_n40C_1v50 and
+   ff_85C_1v95, CODE 0 at ff_85C_1v95, both polarities, VSTORE 1.0 and 1.4 V) give the new
+   record's figures to the last digit.

@@ -226,11 +226,11 @@ Review of the drawn flip path
      - Three attempts (lower switch resistance, and the bootstrap charged from a 0.95 VDD
        divider at 2.08 and at 10 MOhm); the divider meets it but costs 0.18 to 0.87 uA of
        supply, so none but the first was taken
-     - row switch_stress at ss_n40C_1v50 and ff_85C_1v95 (pending, -0.045 V), and
+     - row switch_stress at ss_n40C_1v50 and ff_85C_1v95 (pending, -0.061 V), and
        ``switch_ron`` gate_headroom_v
    * - 32
      - The off-tune cases at ff_85C_1v95 and the crossings were not run on the current design
      - Minor
      - Both run on the drawn switch and recorded
-     - ``make off-tune`` (doc/records/off_tune.txt, with the CODE 0 pin rows missed at
-       ff_85C_1v95, pending) and ``make crossings`` (doc/records/crossings.txt)
+     - ``make off-tune`` (doc/records/off_tune.txt, with the CODE 0 low pin row missed at
+       ss_n40C_1v50, pending) and ``make crossings`` (doc/records/crossings.txt)

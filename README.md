@@ -59,7 +59,7 @@ empty HOME on 2026-12-24 (its end is given below the table). Limits are the spec
 | supply_current (at most 3) | tt_25C_1v80: 0.84, met | uA | comparator and switch extracted; CI |
 | mismatch_flips (exactly 1), mismatch_ratio (at least 0.45) | one flip in each of the 80 runs (40 samples, both polarities, ss_n40C_1v50), ratios 0.6794 to 0.6804 | | comparator and switch extracted; CI |
 | switch_resistance (at most 12) | ss_n40C_1v50: 6.28 to 6.32 extracted (flip_path and the main configuration) | Ohm | extracted; CI |
-| switch_stress (own row, at least 0) | ss_n40C_1v50 and ff_85C_1v95, CODE 0 and 8, VSTORE 1.4 V: missed, -0.045 V at worst in make off-tune (pending) | V | comparator and switch extracted; CI |
+| switch_stress (own row, at least 0) | ss_n40C_1v50 and ff_85C_1v95, CODE 0 and 8, VSTORE 1.4 V: missed, -0.061 V at worst in make off-tune and the CI run of 7caa595 on 2026-12-25 (pending) | V | comparator and switch extracted; CI |
 | flip_path's own rows on flip_switch | sag 2.76 to 3.36 % (at most 5), gate turn-on 4.2 to 10.4 ns (at most 15), LX clamp leakage up to 3.1 nA at ff_85C_1v95 (at most 50), at every corner | | extracted; CI |
 
 Figures of the other rows (model_agreement, comparator_recovery, offset_sigma, reset, flow and
@@ -73,7 +73,7 @@ against 12, schematic), and a comparator dummy on VDD in the drawn layout (LVS i
 
 The project's rows for widths far from the half period and for a reset at the ring's peak
 (tb/off_tune.toml) run outside CI in `make off-tune`, at ss_n40C_1v50 and ff_85C_1v95. On the
-drawn switch every case flips once, and the CODE 0 pin rows and the switch's stress are
+drawn switch every case flips once, and the CODE 0 low pin row and the switch's stress are
 missed (signoff/pending, design notes). switch_stress at VSTORE 1.4 V stays a row of CI at
 both corners.
 
@@ -91,7 +91,7 @@ record names its netlists and date.
 | `make model-codes` | model_codes.txt | model bench at CODE 0, 4, 12 and 15, tt_25C_1v80: model against transistor power, 0.23 to 0.39 % apart (transistors 22.50 to 24.88 uW). Made on 2026-12-24 with the switch's earlier schematic, before the redraw, and not run again since |
 | `make model-curves` | model_curves.txt | model power against VSTORE and CODE with the parameters of model-codes, and the datasheet's two curves, made on 2026-12-24 from parameters measured on the switch's earlier schematic |
 | `make flip-waveform` | doc/flip_waveform.png | one flip of a transistor run (tt_25C_1v80, CODE 8, VSTORE 1.4 V), made on 2026-12-24 with the switch's earlier schematic, before the redraw, and not run again since |
-| `make off-tune` | off_tune.txt | tb/off_tune.toml at ss_n40C_1v50 and ff_85C_1v95: one flip in every case; CODE 0 pins -0.595 V and VSTORE + 0.622 V at ff_85C_1v95, against -0.3 V and VSTORE + 0.2 V, missed; switch stress -0.045 to -0.010 V, missed. Made on 2026-12-24 on the drawn switch |
+| `make off-tune` | off_tune.txt | tb/off_tune.toml at ss_n40C_1v50 and ff_85C_1v95: one flip in every case; CODE 0 pins down to -0.471 V at ss_n40C_1v50 against -0.3 V, missed, and up to VSTORE + 0.118 V against VSTORE + 0.2 V, met; CODE 0 and 15 pins within -0.730 V and VSTORE + 0.712 V; switch stress -0.061 to -0.018 V, missed. Made on 2026-12-25 on the drawn switch (1083 s with 8 jobs) |
 | `make width-end` | width_end.txt | single_flip at CODE 7, 8 and 9 at the three corners (inductor current at the opening, energy of one flip) and the harvest at CODE 7, 8 and 9 at tt_25C_1v80: 25.86, 25.93 and 25.88 uW. Made on 2026-12-24 on the drawn switch |
 
 ## Running
@@ -119,7 +119,8 @@ yet.
 
 `.ci/run` prints its CPU time in core-minutes and its run time at the end. The clean-clone
 run of 01a5368 on 2026-12-24 took longer than an hour on this machine (8 cores, with other runs
-of this session loading it in its first minutes): the 80 single_flip mismatch runs at
+of this session loading it in its first minutes), and the clean-clone run of 7caa595 on
+2026-12-25 took 4216 s and 468 core-minutes: the 80 single_flip mismatch runs at
 ss_n40C_1v50 carry most of it. The off-tune and reset rows moved out to `make off-tune`, and a
 slower pilot tone that would have cut the runs by a fifth lost clock edges at ff_85C_1v95
 (design notes), so CI is still over the hour it aims at.
