@@ -271,7 +271,7 @@ that day.
      - VSS - 0.8 to VSTORE + 0.8
      - V
      - extracted, make off-tune at ss_n40C_1v50 and ff_85C_1v95, 2026-12-25
-   * - Largest switch device voltage over VDD, CODE 0 and 8
+   * - Largest switch device voltage over VDD, CODE 0 and 8, VSTORE 1.0 and 1.4 V
      - 0.018
      -
      - 0.061

@@ -249,10 +249,10 @@ Switch device above VDD while it conducts (open)
       The bootstrap then needs over 0.3 ms from power-up to charge, and the divider about 10 mm
       of 0.35 um poly, so this was not taken either.
 
-   The excess is at most about 4 % of VDD (61 mV at ss_n40C_1v50 in the off-tune record of
-   2026-12-25), for the 1.6 us of each flip. Only at ff_85C_1v95 does
-   VDD reach the 1.8 V devices' operating limit of 1.95 V, and below that the devices see less
-   than their limit. The switch_stress row stays in the pending list with its best figure, and
+   In the off-tune record of 2026-12-25, at ss_n40C_1v50, CODE 8 gives -0.050 V (VSTORE 1.4 V)
+   and -0.027 V (VSTORE 1.0 V), and CODE 0 gives -0.061 V and -0.039 V. The excess is at most
+   about 4 % of VDD, for the 1.6 us of each flip. Only at ff_85C_1v95 does VDD reach the 1.8 V
+   devices' operating limit of 1.95 V, and below that the devices see less than their limit. The switch_stress row stays in the pending list with its best figure, and
    runs at both ss_n40C_1v50 and ff_85C_1v95.
 
 LX below -0.3 V at CODE 0

@@ -119,8 +119,8 @@ yet.
 
 `.ci/run` prints its CPU time in core-minutes and its run time at the end. The clean-clone
 run of 01a5368 on 2026-12-24 took longer than an hour on this machine (8 cores, with other runs
-of this session loading it in its first minutes), and the clean-clone run of 7caa595 on
-2026-12-25 took 4216 s and 468 core-minutes: the 80 single_flip mismatch runs at
+of this session loading it in its first minutes), and the clean-clone runs of 7caa595 and
+e5250cd on 2026-12-25 took 4216 s and 4903 s (468 and 527 core-minutes): the 80 single_flip mismatch runs at
 ss_n40C_1v50 carry most of it. The off-tune and reset rows moved out to `make off-tune`, and a
 slower pilot tone that would have cut the runs by a fifth lost clock edges at ff_85C_1v95
 (design notes), so CI is still over the hour it aims at.
